@@ -1,0 +1,130 @@
+"""Print the figures of one bench from the data files that its deck wrote.
+
+usage: post.py BENCH [RUN_FOLDER]     (the folder defaults to $SIGNOFF_DIR)
+"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+F_DRIVE = 100e3
+CLOCK_PERIOD = 1e-6
+
+# system bench: the sine starts at 72 us, and the last three of its five periods are measured
+DRIVE_START = 92e-6
+DRIVE_PERIODS = 3
+
+# the centring sink's nominal current, which the dummy carries while CAL is high
+HALF_UNIT = 0.3125e-6
+
+
+def read_complex(folder, name, vector):
+    columns = [f"real({vector})", f"imag({vector})"]
+    data = measure.read_wrdata(os.path.join(folder, name), ["frequency"] + columns)
+    return data["frequency"], data[columns[0]] + 1j * data[columns[1]]
+
+
+def ac(folder):
+    freq, iload = read_complex(folder, "ac.dat", "iload")
+    return {
+        "flat_pct": measure.flatness_pct(freq, iload),
+        "phase_deg": measure.phase_delay_deg(freq, iload, at=500e3),
+    }
+
+
+def zout(folder):
+    freq, impedance = read_complex(folder, "zout.dat", "zout")
+    return {
+        "zout_10k_mohm": measure.magnitude_at(freq, impedance, 10e3) / 1e6,
+        "zout_500k_kohm": measure.magnitude_at(freq, impedance, 500e3) / 1e3,
+    }
+
+
+def thd(folder):
+    data = measure.read_wrdata(os.path.join(folder, "thd.dat"), ["time", "iload", "vcm"])
+    start, count = 25e-6, 4
+    current = measure.resample_periods(data["time"], data["iload"], 1 / F_DRIVE, start, count)
+    common = measure.resample_periods(data["time"], data["vcm"], 1 / F_DRIVE, start, count)
+    return {
+        "thd_db": measure.thd_db(current, count),
+        "vcm_pk_mv": 1e3 * measure.peak_deviation(common),
+    }
+
+
+def loop(folder):
+    figures = {}
+    for name in ("master", "slave"):
+        freq, gain = read_complex(folder, f"loop_{name}.dat", "loop")
+        figures[f"pm_{name}_deg"] = measure.phase_margin_deg(freq, gain)
+    return figures
+
+
+def system(folder):
+    columns = ["time", "v(clk)", "v(en)", "v(done)", "iload", "idd", "vdum", "rdum", "vcm"]
+    bits = [f"v(trim{k})" for k in range(5, -1, -1)]
+    data = measure.read_wrdata(os.path.join(folder, "system.dat"), columns + bits)
+    time = data["time"]
+    level = 0.5 * float(np.max(data["v(en)"]))
+
+    # clock edges counted from enable
+    enable = measure.first_crossing(time, data["v(en)"], level)
+    done = measure.first_crossing(time, data["v(done)"], level, after=enable)
+    edge = [enable]
+    while len(edge) <= 54:
+        edge.append(measure.first_crossing(time, data["v(clk)"], level, after=edge[-1] + 1e-9))
+    dummy = data["vdum"] / data["rdum"]
+
+    def mean_between(signal, begin, end):
+        window = (time >= begin) & (time <= end)
+        if window.sum() < 2:
+            raise measure.MeasureError(f"no samples between {begin:g} and {end:g} s")
+        return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
+
+    # drive: whole periods at the end of the run
+    start = DRIVE_START
+    current = measure.resample_periods(time, data["iload"], 1 / F_DRIVE, start, DRIVE_PERIODS)
+    supply = measure.resample_periods(time, data["idd"], 1 / F_DRIVE, start, DRIVE_PERIODS)
+    search = (time >= edge[17]) & (time <= edge[53])
+    return {
+        "cal_cycles": (done - enable) / CLOCK_PERIOD,
+        "idc_ua": 1e6 * abs(float(np.mean(current))),
+        "idc_pre_ua": 1e6 * abs(mean_between(dummy, edge[20], edge[21]) + HALF_UNIT),
+        "idc_dummy_ua": 1e6 * abs(mean_between(dummy, edge[53] + 0.5 * CLOCK_PERIOD, edge[54]) + HALF_UNIT),
+        "trim_code": measure.code_at(time, [data[bit] for bit in bits], level, time[-1]),
+        "iload_pp_ua": 1e6 * measure.peak_to_peak(current),
+        "idd_ma": 1e3 * float(np.mean(supply)),
+        "vcm_cal_mv": 1e3 * float(np.max(np.abs(data["vcm"][search]))),
+    }
+
+
+BENCHES = {"ac": ac, "zout": zout, "thd": thd, "loop": loop, "system": system}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__.strip(), file=sys.stderr)
+        print(f"benches: {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: no run folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"post.py {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,190 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+import post  # noqa: E402
+
+FREQ = np.logspace(3, 9, 301)
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# small-signal
+
+def test_flatness_of_a_droop():
+    response = 1 - 0.02 * (FREQ / 500e3) ** 2
+    assert measure.flatness_pct(FREQ, response) == pytest.approx(2.0, rel=0.01)
+
+
+def test_flatness_takes_the_larger_of_peak_and_dip_in_either_order():
+    bump = np.exp(-np.log10(FREQ / 50e3) ** 2 / 0.01)
+    dip = np.exp(-np.log10(FREQ / 300e3) ** 2 / 0.01)
+    assert measure.flatness_pct(FREQ, 1 + 0.03 * bump - 0.01 * dip) == pytest.approx(3.0, rel=0.02)
+    assert measure.flatness_pct(FREQ, 1 + 0.01 * bump - 0.03 * dip) == pytest.approx(3.0, rel=0.02)
+
+
+def test_flatness_ignores_the_band_edges_outside():
+    response = np.where(FREQ > 600e3, 0.5, 1.0)
+    assert measure.flatness_pct(FREQ, response) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_phase_delay_of_one_pole_is_positive():
+    response = 1 / (1 + 1j * FREQ / 10e6)
+    expected = math.degrees(math.atan(500e3 / 10e6))
+    assert measure.phase_delay_deg(FREQ, response) == pytest.approx(expected, rel=0.01)
+    assert measure.phase_delay_deg(FREQ, np.conj(response)) == pytest.approx(-expected, rel=0.01)
+
+
+def test_phase_delay_unwraps_an_inverted_response():
+    response = -1 / (1 + 1j * FREQ / 10e6)
+    expected = math.degrees(math.atan(500e3 / 10e6))
+    assert measure.phase_delay_deg(FREQ, response) == pytest.approx(expected, rel=0.01)
+
+
+def two_pole(dc_gain, pole1, pole2):
+    s = 1j * FREQ
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def exact_margin(dc_gain, pole1, pole2):
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        gain = dc_gain / abs((1 + 1j * middle / pole1) * (1 + 1j * middle / pole2))
+        low, high = (middle, high) if gain > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+
+
+@pytest.mark.parametrize("pole2", [20e6, 5e6])
+def test_phase_margin_of_two_poles(pole2):
+    expected = exact_margin(1e3, 10e3, pole2)
+    assert measure.phase_margin_deg(FREQ, two_pole(1e3, 10e3, pole2)) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_refuses_a_loop_without_gain_or_of_the_wrong_sign():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(FREQ, two_pole(0.5, 10e3, 1e6))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(FREQ, -two_pole(1e3, 10e3, 1e6))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(FREQ, np.full(FREQ.size, 10.0 + 0j))
+
+
+def test_magnitude_at():
+    response = 1e6 / (1 + 1j * FREQ / 100e3)
+    assert measure.magnitude_at(FREQ, response, 10e3) == pytest.approx(1e6 / math.hypot(1, 0.1), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.magnitude_at(FREQ, response, 10.0)
+
+
+# periodic transients
+
+def sampled(waveform, count=4, period=10e-6, start=20e-6):
+    time = np.linspace(0, start + (count + 1) * period, 40001)
+    return measure.resample_periods(time, waveform(time), period, start, count)
+
+
+def test_thd_of_a_known_second_harmonic():
+    omega = 2 * math.pi * 100e3
+    one = sampled(lambda t: np.sin(omega * t) + 0.01 * np.sin(2 * omega * t))
+    two = sampled(lambda t: np.sin(omega * t) + 0.02 * np.sin(2 * omega * t))
+    assert measure.thd_db(one, 4) == pytest.approx(-40.0, abs=0.2)
+    assert measure.thd_db(two, 4) == pytest.approx(-33.98, abs=0.2)
+
+
+def test_thd_adds_harmonics_and_ignores_dc():
+    omega = 2 * math.pi * 100e3
+    samples = sampled(lambda t: 3 + np.sin(omega * t) + 0.003 * np.sin(2 * omega * t) + 0.004 * np.cos(3 * omega * t))
+    assert measure.thd_db(samples, 4) == pytest.approx(20 * math.log10(0.005), abs=0.2)
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 30e-6, 301)
+    with pytest.raises(measure.MeasureError):
+        measure.resample_periods(time, time, 10e-6, 20e-6, 4)
+
+
+def test_peak_deviation_takes_either_sign():
+    assert measure.peak_deviation(np.array([0.0, 3.0, -1.0, 0.0])) == pytest.approx(2.5)
+    assert measure.peak_deviation(np.array([0.0, 1.0, -3.0, 0.0])) == pytest.approx(2.5)
+    assert measure.peak_to_peak(np.array([0.0, 1.0, -3.0])) == pytest.approx(4.0)
+
+
+# logic events
+
+def test_crossings_keep_their_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 0.0, 1.0, 1.0, 0.0])
+    assert measure.first_crossing(time, signal, 0.5) == pytest.approx(1.5)
+    assert measure.first_crossing(time, signal, 0.5, rising=False) == pytest.approx(3.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, signal, 0.5, after=2.5)
+
+
+def test_cycles_from_enable_to_done():
+    time = np.arange(0, 100e-6, 10e-9)
+    enable = np.where(time > 10.5e-6, 1.2, 0.0)
+    done = np.where(time > 64.5e-6, 1.2, 0.0)
+    assert measure.cycles_between(time, enable, done, 0.6, 1e-6) == pytest.approx(54.0, abs=0.01)
+    assert measure.cycles_between(time, enable, done, 0.6, 0.5e-6) == pytest.approx(108.0, abs=0.02)
+
+
+def test_code_is_read_most_significant_first():
+    time = np.array([0.0, 1.0])
+    high, low = np.array([3.3, 3.3]), np.array([0.0, 0.0])
+    assert measure.code_at(time, [high, low, low, low, low, low], 1.65, 0.5) == 32
+    assert measure.code_at(time, [low, low, low, low, low, high], 1.65, 0.5) == 1
+
+
+# input files
+
+def test_wrdata_round_trip(tmp_path):
+    path = tmp_path / "run.dat"
+    write_table(path, ["time", "iload"], [[0.0, 1.0, 2.0], [0.5, -0.5, 0.25]])
+    data = measure.read_wrdata(path, ["iload"])
+    assert list(data["iload"]) == [0.5, -0.5, 0.25]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time iload\n 0 1\n",
+    " time iload\n 0 1\n 1 2 3\n",
+    " time iload\n 0 1\n 1 nonsense\n",
+    " time iload\n 0 1\n 1 nan\n",
+    " time other\n 0 1\n 1 2\n",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["iload"])
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat", ["iload"])
+
+
+def test_post_prints_ac_figures(tmp_path, capsys):
+    response = 1e-3 / (1 + 1j * FREQ / 20e6)
+    write_table(tmp_path / "ac.dat", ["frequency", "real(iload)", "imag(iload)"],
+                [FREQ, response.real, response.imag])
+    assert post.main(["post.py", "ac", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phase_deg"]) == pytest.approx(math.degrees(math.atan(500e3 / 20e6)), rel=0.01)
+    assert float(printed["flat_pct"]) < 0.1
+
+
+def test_post_fails_without_its_data(tmp_path):
+    assert post.main(["post.py", "ac", str(tmp_path)]) == 1
+    assert post.main(["post.py", "nobench", str(tmp_path)]) == 2
