@@ -1,18 +1,14 @@
-* Driver testbench surroundings: supplies, bias, drive input, static logic, electrodes
+* Driver testbench surroundings: bias, drive input, static logic, electrodes
 .include cells/excitation_driver.spice
 
-* supplies
-VAVDD AVDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+* 10 uA reference from a PMOS mirror, as a bandgap would deliver it
+* It rises with AVDD and gives way smoothly below 0.3 V, so no solver step drives PREF below ground.
+BREF PREF 0 I = {10u/vdd} * v(AVDD) * (1 + tanh((v(PREF) - 0.2)/0.05))/2
+XPREF PREF PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
+XPOUT IBIAS PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
 
-* 10 uA reference with 10 Mohm source impedance
-IBIAS AVDD IBIAS 10u
-RBIAS AVDD IBIAS 10Meg
-
-* drive input, common mode AVDD/2, 50 ohm source
+* drive input sources SIGP and SIGN come from the deck, 50 ohm each
 VCM VCM 0 {vdd/2}
-VSIGP SIGP VCM dc 0 ac {acin/2} sin(0 {vpk/2} {fsig} {tsig})
-VSIGN VCM SIGN dc 0 ac {acin/2} sin(0 {vpk/2} {fsig} {tsig})
 RSIGP SIGP VINP 50
 RSIGN SIGN VINN 50
 
@@ -34,6 +30,8 @@ XBT0 TRIM0 LLO DVDD 0 sg13g2_buf_1
 CCOMP COMP 0 5f
 CREADY READY 0 5f
 
-* electrode pads and ESD
+* electrode pads and ESD, and the body's leakage, which defines the electrodes while S_E is open
 CPADP ELP 0 0.5p
 CPADN ELN 0 0.5p
+RBODYP ELP VCM 100Meg
+RBODYN ELN VCM 100Meg

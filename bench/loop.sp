@@ -1,6 +1,11 @@
 Excitation driver: master and slave loop gains by series injection at both sense pins
-.param rload=1000 cal=0 acin=0 vpk=0 fsig=100k tsig=0 amast=1 aslav=0
+.param rload=1000 cal=0 acin=0 amast=1 aslav=0
 .include bench/driver.inc
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+* drive input, differential, common mode AVDD/2
+VSIGP SIGP VCM dc 0 ac {acin/2}
+VSIGN VCM SIGN dc 0 ac {acin/2}
 
 XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + CAL DRIVE PD COMP READY OUTP LOADP LOADN MSH MSL SSP SSN excitation_core
@@ -14,8 +19,10 @@ VML LOADP MSL dc 0 ac {amast/2}
 VSP SSP LOADP dc 0 ac {aslav}
 VSN SSN LOADN dc 0 ac {aslav}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
+* The driver's DC solution needs the transient fallback with time for VMID to settle
+optran 1 1 1 10n 30u 0
 set wr_singlescale
 set wr_vecnames
 ac dec 40 10k 1G

@@ -1,14 +1,16 @@
 Excitation driver: power-up, calibration by the logic, then 100 kHz drive into the load
-.param rload=1000 tsig=72u vpk=0.25 fsig=100k
+.param rload=1000 tsig=68u vpk=0.25 fsig=100k
 .include cells/excitation_driver.spice
 
 * supplies ramp up, AVDD first
 VAVDD AVDD 0 pwl(0 0 2u {vdd})
 VDVDD DVDD 0 pwl(0 0 1u 0 3u {dvdd})
 
-* 10 uA reference with 10 Mohm source impedance
-IBIAS AVDD IBIAS 10u
-RBIAS AVDD IBIAS 10Meg
+* 10 uA reference from a PMOS mirror, as a bandgap would deliver it
+* It rises with AVDD and gives way smoothly below 0.3 V, so no solver step drives PREF below ground.
+BREF PREF 0 I = {10u/vdd} * v(AVDD) * (1 + tanh((v(PREF) - 0.2)/0.05))/2
+XPREF PREF PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
+XPOUT IBIAS PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
 
 * drive input, held at zero until done
 * 250 mV peak differential from fixed time tsig, and only once done is high
@@ -22,7 +24,7 @@ RSIGN SIGN VINN 50
 * en rises half-way between clock edges
 VCLK CLKS 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 RCLK CLKS CLK 1k
-VEN ENS 0 pwl(0 0 15u 0 15.005u {dvdd})
+VEN ENS 0 pwl(0 0 12u 0 12.005u {dvdd})
 REN ENS EN 1k
 
 * calibration logic
@@ -55,21 +57,21 @@ VIL ELP ELA 0
 RL ELA ELN {rload}
 
 * replica of the dummy, to turn its voltage into current at this corner
-XRDUM RD1 0 0 rhigh w=1u l=14.1u
+XRDUM RD1 0 0 rhigh w=1u l=13.4u
 VRDUM RD1 0 1
 
-.option method=gear reltol=1e-4
-.save v(CLK) v(EN) v(DONE) v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) i(VIL) i(VAVDD) i(VRDUM)
-+ v(xdut.xcore.dump) v(xdut.xcore.dumn) v(xdut.xcore.loadp) v(xdut.xcore.loadn) v(xdut.xcore.vmid)
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+.save v(CLK) v(EN) v(READY) v(DONE) v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) i(VIL) i(VAVDD) i(VRDUM)
++ v(xdut.xcore.dump) v(xdut.xcore.dumn) v(xdut.loadp) v(xdut.loadn) v(xdut.xcore.vmid)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 122u 0 20n
+tran 20n 108u 0 50n
 let iload = i(vil)
 let idd = -i(vavdd)
 let vdum = v(xdut.xcore.dump) - v(xdut.xcore.dumn)
 let rdum = -1/i(vrdum)
-let vcm = (v(xdut.xcore.loadp) + v(xdut.xcore.loadn))/2 - v(xdut.xcore.vmid)
-wrdata system.dat v(clk) v(en) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) iload idd vdum rdum vcm
+let vcmerr = (v(xdut.loadp) + v(xdut.loadn))/2 - v(xdut.xcore.vmid)
+wrdata system.dat v(clk) v(en) v(ready) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) iload idd vdum rdum vcmerr
 .endc
 .end

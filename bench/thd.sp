@@ -1,26 +1,32 @@
 Excitation driver: distortion and load common mode at 100 kHz, 500 uA peak-to-peak
-.param rload=1000 cal=0 acin=1 vpk=0 fsig=100k tsig=5u
+.param rload=1000 cal=0 fsig=100k tsig=5u
 .include bench/driver.inc
+
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+
+* drive input set for 500 uA peak-to-peak at this corner's Rs, read from a replica
+BSIGP SIGP VCM V = -125u/i(VRREP) * sin(2*pi*{fsig}*(time-{tsig})) * (time > {tsig})
+BSIGN VCM SIGN V = -125u/i(VRREP) * sin(2*pi*{fsig}*(time-{tsig})) * (time > {tsig})
 
 XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + CAL DRIVE PD COMP READY excitation_driver
 VIL ELP ELA 0
 RL ELA ELN {rload}
 
-.option method=gear reltol=1e-4
+* replica of Rs
+XRREP RR1 0 0 rppd w=4u l=15.15u
+VRREP RR1 0 1
+
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
 set wr_singlescale
 set wr_vecnames
+* The driver's DC solution needs the transient fallback with time for VMID to settle
+optran 1 1 1 10n 30u 0
 
-* amplitude for 500 uA peak-to-peak at this corner's Rs
-ac lin 1 100k 100k
-let gain = mag(i(vil))
-let vset = 250u/gain[0]
-alterparam vpk = $&vset
-alterparam acin = 0
-reset
-
-tran 10n 65u 0 20n
+* four periods measured after 20 us of drive
+tran 20n 65u 0 50n
 let iload = i(vil)
 let vcm = (v(elp)+v(eln))/2
 wrdata thd.dat iload vcm

@@ -1,18 +1,25 @@
 Excitation driver: output impedance between the electrodes
-.param rload=1000 cal=0 acin=0 vpk=0 fsig=100k tsig=0
+.param rload=1000 cal=0 acin=0
 .include bench/driver.inc
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+* drive input, differential, common mode AVDD/2
+VSIGP SIGP VCM dc 0 ac {acin/2}
+VSIGN VCM SIGN dc 0 ac {acin/2}
 
 XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + CAL DRIVE PD COMP READY excitation_driver
 VTEST ELP ELA dc 0 ac 1
 RL ELA ELN {rload}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
+* The driver's DC solution needs the transient fallback with time for VMID to settle
+optran 1 1 1 10n 30u 0
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1k 1Meg
-let zout = -1/i(vtest) - {rload}
+let zout = -1/i(vtest) - @rl[resistance]
 wrdata zout.dat real(zout) imag(zout)
 .endc
 .end

@@ -34,7 +34,7 @@ XMN3 NB PD VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 * load common-mode reference, on in power-down
 * VMID sits at 0.42 AVDD, not mid-supply, to keep OUTP inside the master sense pair range at 3.0 V
-XR3 AVDD VMID VSS rhigh w=0.5u l=69.3u b=9             $ 2.2 Mohm, with XR4 0.9 uA at 3.3 V
-XR4 VMID VSS VSS rhigh w=0.5u l=50u b=9
+XR3 AVDD VMID VSS rhigh w=0.5u l=69.56u b=1            $ 440 kohm, with XR4 4.4 uA at 3.3 V, tau 0.75 us
+XR4 VMID VSS VSS rhigh w=0.5u l=50.27u b=1
 XC1 VMID VSS cap_cmim w=52u l=52u                      $ 4 pF
 .ends

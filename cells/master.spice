@@ -64,7 +64,7 @@ XNOC OUTP NC OUTN VSS sg13_hv_nmos w=100u l=0.5u ng=10
 XNO OUTN IBN VSS VSS sg13_hv_nmos w=200u l=4u ng=20
 
 * sense resistor
-XRS OUTP LOADP VSS rppd w=4u l=15.4u                  $ 1 kohm, Gdrive = 1/Rs
+XRS OUTP LOADP VSS rppd w=4u l=15.15u                 $ 1 kohm, Gdrive = 1/Rs
 XWO OUTP VSS cparasitic c=50f
 XWL LOADP VSS cparasitic c=50f
 

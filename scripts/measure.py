@@ -114,6 +114,10 @@ def peak_to_peak(samples):
     return float(np.max(samples) - np.min(samples))
 
 
+def peak_magnitude(samples):
+    return float(np.max(np.abs(samples)))
+
+
 def peak_deviation(samples):
     return float(np.max(np.abs(samples - np.mean(samples))))
 

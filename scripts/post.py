@@ -14,8 +14,8 @@ import measure  # noqa: E402
 F_DRIVE = 100e3
 CLOCK_PERIOD = 1e-6
 
-# system bench: the sine starts at 72 us, and the last three of its five periods are measured
-DRIVE_START = 92e-6
+# system bench: the sine starts at 68 us, and the last three of its four periods are measured
+DRIVE_START = 78e-6
 DRIVE_PERIODS = 3
 
 # the centring sink's nominal current, which the dummy carries while CAL is high
@@ -64,7 +64,7 @@ def loop(folder):
 
 
 def system(folder):
-    columns = ["time", "v(clk)", "v(en)", "v(done)", "iload", "idd", "vdum", "rdum", "vcm"]
+    columns = ["time", "v(clk)", "v(en)", "v(done)", "iload", "idd", "vdum", "rdum", "vcmerr"]
     bits = [f"v(trim{k})" for k in range(5, -1, -1)]
     data = measure.read_wrdata(os.path.join(folder, "system.dat"), columns + bits)
     time = data["time"]
@@ -97,11 +97,23 @@ def system(folder):
         "trim_code": measure.code_at(time, [data[bit] for bit in bits], level, time[-1]),
         "iload_pp_ua": 1e6 * measure.peak_to_peak(current),
         "idd_ma": 1e3 * float(np.mean(supply)),
-        "vcm_cal_mv": 1e3 * float(np.max(np.abs(data["vcm"][search]))),
+        "vcm_cal_mv": 1e3 * float(np.max(np.abs(data["vcmerr"][search]))),
     }
 
 
-BENCHES = {"ac": ac, "zout": zout, "thd": thd, "loop": loop, "system": system}
+def powerup(folder):
+    names = ["time", "iload", "v(dvdd)", "v(ready)", "v(xdut.xcore.drive_h)", "v(xdut.xcore.pd_h)"]
+    data = measure.read_wrdata(os.path.join(folder, "powerup.dat"), names)
+    release = measure.first_crossing(data["time"], data["v(ready)"], 0.5 * float(np.max(data["v(dvdd)"])))
+    before = data["time"] < release
+    return {
+        "ielec_pk_ua": 1e6 * measure.peak_magnitude(data["iload"]),
+        "ready_us": 1e6 * release,
+        "drive_h_max_v": float(np.max(data["v(xdut.xcore.drive_h)"][before])),
+    }
+
+
+BENCHES = {"ac": ac, "zout": zout, "thd": thd, "loop": loop, "system": system, "powerup": powerup}
 
 
 def main(argv):

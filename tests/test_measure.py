@@ -118,6 +118,8 @@ def test_peak_deviation_takes_either_sign():
     assert measure.peak_deviation(np.array([0.0, 3.0, -1.0, 0.0])) == pytest.approx(2.5)
     assert measure.peak_deviation(np.array([0.0, 1.0, -3.0, 0.0])) == pytest.approx(2.5)
     assert measure.peak_to_peak(np.array([0.0, 1.0, -3.0])) == pytest.approx(4.0)
+    assert measure.peak_magnitude(np.array([0.5, -2.0, 1.0])) == pytest.approx(2.0)
+    assert measure.peak_magnitude(np.array([0.5, 2.0, -1.0])) == pytest.approx(2.0)
 
 
 # logic events
@@ -188,3 +190,64 @@ def test_post_prints_ac_figures(tmp_path, capsys):
 def test_post_fails_without_its_data(tmp_path):
     assert post.main(["post.py", "ac", str(tmp_path)]) == 1
     assert post.main(["post.py", "nobench", str(tmp_path)]) == 2
+
+
+# whole-bench figures
+
+def system_record(folder, dc_ua, vcm_peak):
+    time = np.linspace(0, 108e-6, 10801)
+    clock = np.where(((time - 0.5e-6) % 1e-6) < 0.5e-6, 1.2, 0.0) * (time >= 0.5e-6)
+    enable = np.where(time > 12e-6, 1.2, 0.0)
+    done = np.where(time > 12e-6 + 53.5e-6, 1.2, 0.0)
+    code = [1.2, 0, 1.2, 0, 0, 1.2]  # 41
+    # dummy: 2 uA untrimmed until edge 22, -0.5 uA at the end of the search
+    dummy = np.where(time < 34.5e-6, 2e-6, -0.5e-6)
+    rdum = np.full(time.size, 20e3)
+    sine = (time > 68e-6) * (250e-6 * np.sin(2 * np.pi * 100e3 * (time - 68e-6)) + dc_ua * 1e-6)
+    search = (time > 29e-6) & (time < 60e-6)
+    vcm = np.where(search, vcm_peak * np.sin(2 * np.pi * 1e5 * time), 0.0)
+    columns = [time, clock, enable, np.zeros(time.size), done] + [np.full(time.size, bit) for bit in code]
+    columns += [sine, np.full(time.size, 1.5e-3), dummy * rdum, rdum, vcm]
+    names = ["time", "v(clk)", "v(en)", "v(ready)", "v(done)"] + [f"v(trim{k})" for k in range(5, -1, -1)]
+    names += ["iload", "idd", "vdum", "rdum", "vcmerr"]
+    write_table(folder / "system.dat", names, columns)
+
+
+def test_system_figures(tmp_path):
+    system_record(tmp_path, -1.0, 0.017)
+    figures = post.system(str(tmp_path))
+    assert figures["cal_cycles"] == pytest.approx(53.5, abs=0.02)
+    assert figures["idc_ua"] == pytest.approx(1.0, abs=0.01)
+    assert figures["idc_pre_ua"] == pytest.approx(2.3125, abs=0.01)
+    assert figures["idc_dummy_ua"] == pytest.approx(0.1875, abs=0.01)
+    assert figures["trim_code"] == 41
+    assert figures["iload_pp_ua"] == pytest.approx(500.0, rel=1e-3)
+    assert figures["idd_ma"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["vcm_cal_mv"] == pytest.approx(17.0, rel=0.01)
+
+
+def test_system_fails_when_done_never_rises(tmp_path):
+    system_record(tmp_path, 0.5, 0.01)
+    path = tmp_path / "system.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("v(done)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.system(str(tmp_path))
+
+
+def test_powerup_peak_takes_either_sign(tmp_path):
+    time = np.linspace(0, 45e-6, 4501)
+    ready = np.where(time > 30e-6, 1.2, 0.0)
+    for spike in (3e-6, -3e-6):
+        current = np.where((time > 10e-6) & (time < 11e-6), spike, 0.0) + np.where(time > 40e-6, -1e-6, 0.0)
+        write_table(tmp_path / "powerup.dat",
+                    ["time", "iload", "v(dvdd)", "v(ready)", "v(xdut.xcore.drive_h)", "v(xdut.xcore.pd_h)"],
+                    [time, current, np.full(time.size, 1.2), ready, np.zeros(time.size), np.full(time.size, 3.3)])
+        figures = post.powerup(str(tmp_path))
+        assert figures["ielec_pk_ua"] == pytest.approx(3.0, rel=1e-6)
+        assert figures["ready_us"] == pytest.approx(30.0, abs=0.02)

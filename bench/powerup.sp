@@ -1,0 +1,63 @@
+Excitation driver: power-up with enable already high, logic waking in its worst state
+.param rload=1000
+.include cells/excitation_driver.spice
+
+* AVDD first with DVDD absent, then a slow DVDD ramp
+VAVDD AVDD 0 pwl(0 0 5u {vdd})
+VDVDD DVDD 0 pwl(0 0 10u 0 30u {dvdd})
+
+* 10 uA reference from a PMOS mirror, as a bandgap would deliver it
+* It rises with AVDD and gives way smoothly below 0.3 V, so no solver step drives PREF below ground.
+BREF PREF 0 I = {10u/vdd} * v(AVDD) * (1 + tanh((v(PREF) - 0.2)/0.05))/2
+XPREF PREF PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
+XPOUT IBIAS PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
+
+* drive input at rest
+VCM VCM 0 {vdd/2}
+RSIGP VCM VINP 50
+RSIGN VCM VINN 50
+
+* clock runs and en is high throughout, both through kit buffers on DVDD
+VCLK CLKS 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+RCLK CLKS CLKR 1k
+XBCLK CLK CLKR DVDD 0 sg13g2_buf_1
+VEN ENS 0 {dvdd}
+REN ENS ENR 1k
+XBEN EN ENR DVDD 0 sg13g2_buf_1
+
+* logic model that wakes with the electrodes connected, powered and code 000000
+AIN [CLK EN READY COMP] [dclk den dready dcomp] bridge_in
+.model bridge_in adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd} rise_delay=100p fall_delay=100p
+ALOGIC [dclk den dready dcomp] [~dt5 dt4 dt3 dt2 dt1 dt0 dcal ddrive ~dpd ddone] logic
+.model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim_wake.so" delay=500p
+AOUT [dt5 dt4 dt3 dt2 dt1 dt0 dcal ddrive dpd ddone] [LT5 LT4 LT3 LT2 LT1 LT0 LCAL LDRV LPD LDONE] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} input_load=1f t_rise=200p t_fall=200p
+
+XBT5 TRIM5 LT5 DVDD 0 sg13g2_buf_1
+XBT4 TRIM4 LT4 DVDD 0 sg13g2_buf_1
+XBT3 TRIM3 LT3 DVDD 0 sg13g2_buf_1
+XBT2 TRIM2 LT2 DVDD 0 sg13g2_buf_1
+XBT1 TRIM1 LT1 DVDD 0 sg13g2_buf_1
+XBT0 TRIM0 LT0 DVDD 0 sg13g2_buf_1
+XBCAL CAL LCAL DVDD 0 sg13g2_buf_1
+XBDRV DRIVE LDRV DVDD 0 sg13g2_buf_1
+XBPD PD LPD DVDD 0 sg13g2_buf_1
+XBDONE DONE LDONE DVDD 0 sg13g2_buf_1
+
+XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ CAL DRIVE PD COMP READY excitation_driver
+CPADP ELP 0 0.5p
+CPADN ELN 0 0.5p
+VIL ELP ELA 0
+RL ELA ELN {rload}
+
+.option method=gear reltol=1e-4
+.save i(VIL) v(DVDD) v(READY) v(xdut.xcore.drive_h) v(xdut.xcore.pd_h)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 45u 0 50n uic
+let iload = i(vil)
+wrdata powerup.dat iload v(dvdd) v(ready) v(xdut.xcore.drive_h) v(xdut.xcore.pd_h)
+.endc
+.end

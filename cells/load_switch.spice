@@ -1,0 +1,26 @@
+* Load switch: electrode and dummy transmission gates, dummy load
+.subckt load_switch AVDD VSS LOADP LOADN ELP ELN DUMP DUMN DRIVE DRIVEB CAL CALB
+
+* S_E, electrodes
+* the NMOS carries the mid-rail signal, and 2 um fingers give it the most conductance per fF
+* the small PMOS only carries the signal above about 1.9 V at ss_cold
+XM1 LOADP DRIVE ELP VSS sg13_hv_nmos w=96u l=0.6u ng=48      $ 94 ohm at 1.7 V ss_cold with the PMOS
+XM2 LOADP DRIVEB ELP AVDD sg13_hv_pmos w=20u l=0.5u ng=4     $ small, half the conductance per fF of the NMOS
+XM3 LOADN DRIVE ELN VSS sg13_hv_nmos w=96u l=0.6u ng=48
+XM4 LOADN DRIVEB ELN AVDD sg13_hv_pmos w=20u l=0.5u ng=4
+
+* S_D, dummy
+XM5 LOADP CAL DUMP VSS sg13_hv_nmos w=4u l=0.6u ng=2         $ 20 uA at most, drop under 70 mV
+XM6 LOADP CALB DUMP AVDD sg13_hv_pmos w=4u l=0.5u ng=1
+XM7 LOADN CAL DUMN VSS sg13_hv_nmos w=4u l=0.6u ng=2
+XM8 LOADN CALB DUMN AVDD sg13_hv_pmos w=4u l=0.5u ng=1
+
+* dummy parked at VSS while CAL is low
+* A floating dummy leaves the comparator inputs and the operating point undefined.
+XM9 DUMP CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
+XM10 DUMN CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
+
+* dummy load
+XR1 DUMP DUMN VSS rhigh w=1u l=13.4u                         $ 20 kohm at res_typ
+XC1 DUMP DUMN cap_cmim w=81.6u l=81.6u                       $ 10 pF, C_D
+.ends

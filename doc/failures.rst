@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are
+from schematic runs at the corner named.
+
+Master latches with OUTP at AVDD
+--------------------------------
+
+With the 20 kohm dummy as its load, the master's operating point came out with OUTP at 3.2 V at tt.
+The sense pair is a PMOS pair, so once OUTP passes its input range both sense devices cut off, the
+loop loses its feedback and the output PMOS stays on. With the load common mode at AVDD/2 the pair
+had only 60 mV of range left above the 1.9 V peak of OUTP at ss_cold (3.0 V, -40 C).
+
+Fix: VMID was moved to 0.42 AVDD, which gives the sense pair about 0.3 V of margin at ss_cold and
+leaves 0.3 V across the NMOS sink cascode at the bottom of the swing. A catch device on the
+SENSE_HI tail, biased about 1.15 V below AVDD, steers the stranded tail current into the folding
+node that turns the output PMOS off, so the latched state no longer exists.
+
+Master reference not connected
+------------------------------
+
+The first master netlist mirrored from a reference node that was not joined to the IBN pin, so
+every current in the cell was zero. Found on the first operating point and fixed in the netlist.
+
+Slave first stage open
+----------------------
+
+The VMID devices of the slave's input pairs drained into a node that nothing loaded, so the first
+stage had no output and LOADN sat at AVDD. Found on the first operating point and fixed in the
+netlist.
+
+Whole driver has no DC operating point in ngspice
+-------------------------------------------------
+
+The small-signal benches (ac, zout, loop) could not find an operating point at any corner. Three
+causes were found. The dummy floated in drive mode, since S_D was its only connection, which left
+the comparator inputs undefined. The bench reference current drove IBIAS far above AVDD during
+Newton steps, where the kit models return NaN. And the VMID divider's 3.7 us time constant was
+longer than ngspice's transient fallback.
+
+Fixes: the dummy is parked at VSS by two small switches while CAL is low. The bench reference is a
+PMOS mirror fed by a current that rises with AVDD and gives way near 0 V. The VMID divider draws
+4.4 uA, for a 0.75 us time constant. The decks ask for the transient fallback over 30 us with 10 ns
+steps. Gmin and source stepping still fail on the whole driver, so its operating point comes from
+the transient fallback, and at some corners that fallback stops with "timestep too small". Those
+corners are listed as unmeasured in the pending list.
+
+System bench over its CPU budget
+--------------------------------
+
+The first system bench ran 122 us and took 105 s of one core at tt, over the 90 s budget. The
+enable was moved 3 us earlier, the drive was cut to four periods of which three are measured, and
+the solver's absolute tolerances were set to 0.1 nA and 10 uV. The run now takes 79 s at tt with
+unchanged figures.
+
+THD amplitude read too early
+----------------------------
+
+The thd bench reads Rs at its corner from a replica. Read at the first time point of a transient
+started with uic, the replica gave 64 ohm, because the resistor model's internal nodes had not
+settled. The value is now read at 20 ns.
+
+Power-on monitor stalled the simulator
+--------------------------------------
+
+An early monitor switched the bottom of its series pull-up stack, which left the stack's inner
+nodes floating and stopped ngspice with "timestep too small" during the AVDD ramp. The switch now
+sits at the top of the path.
+
+Trim DAC output capacitance
+---------------------------
+
+The first DAC tied its PMOS cascode gate into the reference diode. The cascodes' gate-drain charge
+was then mirrored 16 times and looked like 0.3 pF at LOADP. The cascode gate now has its own
+1.25 uA branch, and LOADP sees 40 to 80 fF from the DAC.
