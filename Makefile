@@ -14,7 +14,7 @@ gmid:
 	$(PYTHON) scripts/gmid.py
 
 typ: cosim
-	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt
+	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -42,9 +42,11 @@ longer than ngspice's transient fallback.
 Fixes: the dummy is parked at VSS by two small switches while CAL is low. The bench reference is a
 PMOS mirror fed by a current that rises with AVDD and gives way near 0 V. The VMID divider draws
 4.4 uA, for a 0.75 us time constant. The decks ask for the transient fallback over 30 us with 10 ns
-steps. Gmin and source stepping still fail on the whole driver, so its operating point comes from
-the transient fallback, and at some corners that fallback stops with "timestep too small". Those
-corners are listed as unmeasured in the pending list.
+steps, which found the operating point at all four corners. With 20 ns to 100 ns steps it stopped
+with "timestep too small" at some corners. Gmin and source stepping still fail on the whole driver,
+so its operating point comes from the transient fallback. The thd bench starts its transient from
+the same operating point rather than from a supply ramp, which had stalled on the bench reference
+at low AVDD.
 
 System bench over its CPU budget
 --------------------------------

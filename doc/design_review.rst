@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Findings DR1 to DR10
+come from that review. Findings R1 and R2 come from a second reading of the plan and the
+specification, in which nothing was simulated. Each row gives the failing case, its severity, the
+fix (or the reason for none), the test or run that covers it and its state in this first cut. Every
+figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - DR1
+     - At ss_cold the dummy's time constant is 0.34 us, and a search that read COMP one clock after
+       each step saw the 10 uA bit-4 step still settling, so the DC current could end above 1.5 uA.
+     - high
+     - Six cycles a bit. COMP passes two flops and is sampled four cycles after the trial code.
+       The decision and the next trial share one edge, 54 cycles in all.
+     - The system bench prints cal_cycles (53.5 at tt, from enable to done). The recorded run at
+       ss_cold with an input offset that puts the residual on a code boundary is listed in the
+       pending list until it is made. The logic bench that checks the sample spacing is not built.
+   * - DR2
+     - During the search the dummy carries up to 20 uA, so LOADP and LOADN swing by 0.3 V.
+     - medium
+     - The slave and comparator inputs take 0.3 V around VMID, the slave's pairs are degenerated
+       for it, and the next trial is set on the deciding edge.
+     - The system bench prints vcm_cal_mv at every corner.
+   * - DR3
+     - The master and slave loops closed inside their cells, so no probe could break them.
+     - medium
+     - Sense pins on both amplifiers, joined in the top cell. The core cell keeps them as ports.
+     - The loop bench, drive and calibration modes, every corner.
+   * - DR4
+     - With 40 uA tails the pairs swing 51 % in drive, and the untrimmed offset moves once the sine
+       starts.
+     - high
+     - 80 uA split tails with 9 kohm degeneration, 25 uA peak signal (31 %), and a half-unit
+       centring sink during calibration.
+     - idc_dummy_ua beside idc_ua for every mismatch sample of the system bench.
+   * - DR5
+     - Branch current mismatch reaches the load with a gain of about 5, and 50 um2 folding sinks put
+       3 % of parts outside the trim range.
+     - medium
+     - Folding sinks of 352 um2 at 220 uA, tails of 120 um2, mirror loads of 180 um2.
+     - trim_code and idc_pre_ua for every mismatch sample of the system bench. The model's yield run
+       is not built.
+   * - DR6
+     - With AVDD up and DVDD absent the level shifters wake in random states and can drive the
+       electrodes.
+     - medium
+     - Each level shifter has a force input. A power-on monitor holds PD_H high and CAL_H and
+       DRIVE_H low while DVDD is below about 0.8 V and for 3 to 7 us after.
+     - The powerup bench, every corner, row powerup_current.
+   * - DR7
+     - THD relied on the loop gain at f, while harmonics see it at 2f and 3f.
+     - medium
+     - Output PMOS and NMOS sink at 500 uA in strong inversion (gm/ID 6.6 for the PMOS).
+     - The thd bench at every corner with the input set for 500 uA peak-to-peak at the corner's Rs.
+       The run at the passives crossing is not made yet.
+   * - DR8
+     - At 3.6 V, gates that swing rail to rail see more than the 3.3 V of the process
+       specification.
+     - low
+     - Full-swing gates at 0.6 um (NMOS) and 0.5 um (PMOS).
+     - The ff_cold run that prints the largest VGS is not made yet. It is in the pending list.
+   * - DR9
+     - The phase budget allowed 5 pF at the output nodes, while the 500 kHz stretch row needs about
+       3 pF.
+     - low
+     - Shunt capacitance budgeted at 3 pF. S_E adds 0.38 to 0.41 pF on the LOADP and ELP pair.
+     - zout_500k_kohm printed at every corner.
+   * - DR10
+     - The ac bench is small-signal while the rows name a full-amplitude drive.
+     - low
+     - Phase budget taken at full amplitude.
+     - The full-amplitude transients at 10 kHz and 500 kHz at ss_hot are not made yet.
+   * - R1
+     - With en already high while DVDD ramps, nothing resets the logic, whose flops can wake with
+       DRIVE high, PD low and code 000000.
+     - high
+     - The power-on monitor's complement reaches the logic as ready through a level shifter. The
+       logic is held in reset while en or ready is low.
+     - The powerup bench runs the logic from its worst state (DRIVE high, PD low, code 000000)
+       with en high. Row powerup_current holds the peak electrode current to 1 uA.
+   * - R2
+     - Each amplifier reads two sense pins, so a probe at one pin leaves half the loop closed. A
+       slave with 22 deg of margin reads 46 deg.
+     - medium
+     - The loop bench injects in series with both sense pins at once: equal halves for the slave,
+       read as a mean, and opposite halves for the master, read as a difference.
+     - The loop bench, rows stability_master and stability_slave.
