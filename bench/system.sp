@@ -1,5 +1,5 @@
 Excitation driver: power-up, calibration by the logic, then 100 kHz drive into the load
-.param rload=1000 tsig=68u vpk=0.25 fsig=100k
+.param rload=1000 tsig=68u vpk=0.25 fsig=100k voff=0
 .include cells/excitation_driver.spice
 
 * supplies ramp up, AVDD first
@@ -15,8 +15,9 @@ XPOUT IBIAS PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
 * drive input, held at zero until done
 * 250 mV peak differential from fixed time tsig, and only once done is high
 VCM VCM 0 {vdd/2}
-BSIGP SIGP VCM V = {vpk/2} * sin(2*pi*{fsig}*(time-{tsig})) * (time > {tsig}) * (v(DONE) > {dvdd/2})
-BSIGN VCM SIGN V = {vpk/2} * sin(2*pi*{fsig}*(time-{tsig})) * (time > {tsig}) * (v(DONE) > {dvdd/2})
+* voff is a DC offset at the drive input, zero in sign-off, for the recorded code-boundary run
+BSIGP SIGP VCM V = {voff/2} + {vpk/2} * sin(2*pi*{fsig}*(time-{tsig})) * (time > {tsig}) * (v(DONE) > {dvdd/2})
+BSIGN VCM SIGN V = {voff/2} + {vpk/2} * sin(2*pi*{fsig}*(time-{tsig})) * (time > {tsig}) * (v(DONE) > {dvdd/2})
 RSIGP SIGP VINP 50
 RSIGN SIGN VINN 50
 

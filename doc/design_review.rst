@@ -22,9 +22,11 @@ figure is from the schematic.
      - high
      - Six cycles a bit. COMP passes two flops and is sampled four cycles after the trial code.
        The decision and the next trial share one edge, 54 cycles in all.
-     - The system bench prints cal_cycles (53.5 at tt, from enable to done). The recorded run at
-       ss_cold with an input offset that puts the residual on a code boundary is listed in the
-       pending list until it is made. The logic bench that checks the sample spacing is not built.
+     - The system bench prints cal_cycles (53.5 at every corner). Recorded run, once, outside CI:
+       the system bench at ss_cold without mismatch, with 2.95 mV of DC offset at the drive input,
+       which put the untrimmed current at 2.81 uA, on the boundary between codes 28 and 27 with the
+       centring sink. The search chose code 28 and left 0.20 uA in the electrodes (0.38 uA in the
+       dummy). The logic bench that checks the sample spacing is not built.
    * - DR2
      - During the search the dummy carries up to 20 uA, so LOADP and LOADN swing by 0.3 V.
      - medium
