@@ -59,24 +59,27 @@ extracted yet, so no figure here is from a layout.
 
 The trim codes of the 32 mismatch samples span 16 to 47, inside the 0 to 63 range. The system bench
 takes 79 s of one core at tt on an otherwise idle machine and up to 100 s with the machine loaded.
+A whole CI run took 21 minutes on 8 cores, 18 of them in the spec check.
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
 | Cell | Function | AVDD current (tt) |
 |---|---|---|
-| `master` | DDTA, output transconductor, NMOS sink and Rs, sense pins SENSE_HI and SENSE_LO | 980 uA |
-| `slave` | Miller two-stage amplifier with a differential-difference input | 420 uA |
-| `bias` | Mirrors the 10 uA IBIAS to each block, gated by PD. VMID at 0.42 AVDD, on in power-down | 55 uA |
-| `trim_dac` | 6-bit offset-binary current DAC, 0.625 uA a step, with the half-unit centring sink | 44 uA |
+| `master` | DDTA, output transconductor, NMOS sink and Rs, sense pins SENSE_HI and SENSE_LO | 984 uA |
+| `slave` | Miller two-stage amplifier with a differential-difference input | 434 uA |
+| `bias` | Mirrors the 10 uA IBIAS to each block, gated by PD. VMID at 0.42 AVDD, on in power-down | 51 uA, and 4.4 uA in the VMID divider |
+| `trim_dac` | 6-bit offset-binary current DAC, 0.625 uA a step, with the half-unit centring sink | 43.6 uA |
 | `comparator` | Two-stage open-loop comparator across the dummy | 31 uA |
 | `load_switch` | S_E, S_D, the 20 kohm rhigh dummy and its 10 pF C_D | leakage |
 | `level_up`, `level_down` | DVDD to AVDD with a forced safe state, AVDD to DVDD | leakage |
-| `por` | Power-on monitor: holds the level shifters and the logic while DVDD is low | 1 uA |
+| `por` | Power-on monitor: holds the level shifters and the logic while DVDD is low | 0.8 uA |
 | `excitation_driver` | Top: joins the blocks and the sense pins (`excitation_core` keeps them open) | |
 | `rtl/cal_sar.sv` | Power-down, calibration sequence and trim search | DVDD only |
 
-The block currents are from the blocks' own benches, which stay outside the project.
+The block currents are from operating-point and transient runs of each block on its own at tt,
+with benches that stay outside the project (the slave's is the master-and-slave bench less the
+master). Their sum, 1.55 mA, agrees with the system bench's figure.
 
 ## Ports
 
