@@ -29,25 +29,8 @@ VEN ENS 0 pwl(0 0 12u 0 12.005u {dvdd})
 REN ENS EN 1k
 
 * calibration logic
-AIN [CLK EN READY COMP] [dclk den dready dcomp] bridge_in
-.model bridge_in adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd} rise_delay=100p fall_delay=100p
-* trim5 and pd come inverted from the model, so the operating point already sees the reset state
-ALOGIC [dclk den dready dcomp] [~dt5 dt4 dt3 dt2 dt1 dt0 dcal ddrive ~dpd ddone] logic
 .model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=500p
-AOUT [dt5 dt4 dt3 dt2 dt1 dt0 dcal ddrive dpd ddone] [LT5 LT4 LT3 LT2 LT1 LT0 LCAL LDRV LPD LDONE] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} input_load=1f t_rise=200p t_fall=200p
-
-* kit buffers on DVDD
-XBT5 TRIM5 LT5 DVDD 0 sg13g2_buf_1
-XBT4 TRIM4 LT4 DVDD 0 sg13g2_buf_1
-XBT3 TRIM3 LT3 DVDD 0 sg13g2_buf_1
-XBT2 TRIM2 LT2 DVDD 0 sg13g2_buf_1
-XBT1 TRIM1 LT1 DVDD 0 sg13g2_buf_1
-XBT0 TRIM0 LT0 DVDD 0 sg13g2_buf_1
-XBCAL CAL LCAL DVDD 0 sg13g2_buf_1
-XBDRV DRIVE LDRV DVDD 0 sg13g2_buf_1
-XBPD PD LPD DVDD 0 sg13g2_buf_1
-XBDONE DONE LDONE DVDD 0 sg13g2_buf_1
+.include bench/logic.inc
 
 * driver, electrode pads and load
 XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
