@@ -1,5 +1,4 @@
-* Excitation driver: top of the analog IP
-* The leaf cells are netlisted apart, so a deck includes this file after them.
+* Excitation driver: top of the analog IP, included after the leaf cells
 
 * core with open sense pins, for the loop bench
 .subckt excitation_core AVDD VSS DVDD IBIAS VINP VINN ELP ELN
