@@ -6,11 +6,7 @@ Excitation driver: power-up with enable already high, logic waking in its worst 
 VAVDD AVDD 0 pwl(0 0 5u {vdd})
 VDVDD DVDD 0 pwl(0 0 10u 0 30u {dvdd})
 
-* 10 uA reference from a PMOS mirror, as a bandgap would deliver it
-* It rises with AVDD and gives way smoothly below 0.3 V, so no solver step drives PREF below ground.
-BREF PREF 0 I = {10u/vdd} * v(AVDD) * (1 + tanh((v(PREF) - 0.2)/0.05))/2
-XPREF PREF PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
-XPOUT IBIAS PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
+.include bench/reference.inc
 
 * drive input at rest
 VCM VCM 0 {vdd/2}
@@ -37,12 +33,12 @@ VIL ELP ELA 0
 RL ELA ELN {rload}
 
 .option method=gear reltol=1e-4
-.save i(VIL) v(DVDD) v(READY) v(xdut.xcore.drive_h) v(xdut.xcore.pd_h)
+.save i(VIL) v(DVDD) v(READY) v(xdut.xcore.drive_h)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10n 45u 0 50n uic
 let iload = i(vil)
-wrdata powerup.dat iload v(dvdd) v(ready) v(xdut.xcore.drive_h) v(xdut.xcore.pd_h)
+wrdata powerup.dat iload v(dvdd) v(ready) v(xdut.xcore.drive_h)
 .endc
 .end

@@ -6,11 +6,7 @@ Excitation driver: power-up, calibration by the logic, then 100 kHz drive into t
 VAVDD AVDD 0 pwl(0 0 2u {vdd})
 VDVDD DVDD 0 pwl(0 0 1u 0 3u {dvdd})
 
-* 10 uA reference from a PMOS mirror, as a bandgap would deliver it
-* It rises with AVDD and gives way smoothly below 0.3 V, so no solver step drives PREF below ground.
-BREF PREF 0 I = {10u/vdd} * v(AVDD) * (1 + tanh((v(PREF) - 0.2)/0.05))/2
-XPREF PREF PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
-XPOUT IBIAS PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
+.include bench/reference.inc
 
 * drive input, held at zero until done
 * 250 mV peak differential from fixed time tsig, and only once done is high

@@ -97,12 +97,12 @@ def system(folder):
         "trim_code": measure.code_at(time, [data[bit] for bit in bits], level, time[-1]),
         "iload_pp_ua": 1e6 * measure.peak_to_peak(current),
         "idd_ma": 1e3 * float(np.mean(supply)),
-        "vcm_cal_mv": 1e3 * float(np.max(np.abs(data["vcmerr"][search]))),
+        "vcm_cal_mv": 1e3 * measure.peak_magnitude(data["vcmerr"][search]),
     }
 
 
 def powerup(folder):
-    names = ["time", "iload", "v(dvdd)", "v(ready)", "v(xdut.xcore.drive_h)", "v(xdut.xcore.pd_h)"]
+    names = ["time", "iload", "v(dvdd)", "v(ready)", "v(xdut.xcore.drive_h)"]
     data = measure.read_wrdata(os.path.join(folder, "powerup.dat"), names)
     release = measure.first_crossing(data["time"], data["v(ready)"], 0.5 * float(np.max(data["v(dvdd)"])))
     before = data["time"] < release
