@@ -4,22 +4,26 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid typ test pytest signoff clean
+.PHONY: all setup gmid typ test pytest signoff clean
 
 all: cosim
 
 include rtl/logic.mk
 
+# pinned Python packages of requirements.txt; pip skips what is already installed
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-typ: cosim
+typ: setup cosim
 	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt --samples 0
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: setup cosim
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

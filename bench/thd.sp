@@ -18,6 +18,18 @@ RL ELA ELN {rload}
 XRREP RR1 0 0 rppd w=4u l=15.15u
 VRREP RR1 0 1
 
+.include bench/headroom.inc
+
+* replica operating points (PSP gives them sign-free: positive for either type)
+.save all
+.save @n.xhpo.nsg13_hv_pmos[vds] @n.xhpo.nsg13_hv_pmos[vdss]
+.save @n.xhpoc.nsg13_hv_pmos[vds] @n.xhpoc.nsg13_hv_pmos[vdss]
+.save @n.xhnoc.nsg13_hv_nmos[vds] @n.xhnoc.nsg13_hv_nmos[vdss]
+.save @n.xhno.nsg13_hv_nmos[vds] @n.xhno.nsg13_hv_nmos[vdss]
+.save @n.xhplx.nsg13_hv_pmos[vds] @n.xhplx.nsg13_hv_pmos[vdss]
+.save @n.xhply.nsg13_hv_pmos[vds] @n.xhply.nsg13_hv_pmos[vdss]
+.save @n.xhpk.nsg13_hv_pmos[vgs] @n.xhpk.nsg13_hv_pmos[vth]
+
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
 set wr_singlescale
@@ -29,6 +41,14 @@ optran 1 1 1 10n 30u 0
 tran 20n 65u 0 50n
 let iload = i(vil)
 let vcm = (v(elp)+v(eln))/2
-wrdata thd.dat iload vcm
+* headroom: vds above vdsat, and the catch device's gate short of its threshold
+let m_po = @n.xhpo.nsg13_hv_pmos[vds] - @n.xhpo.nsg13_hv_pmos[vdss]
+let m_poc = @n.xhpoc.nsg13_hv_pmos[vds] - @n.xhpoc.nsg13_hv_pmos[vdss]
+let m_noc = @n.xhnoc.nsg13_hv_nmos[vds] - @n.xhnoc.nsg13_hv_nmos[vdss]
+let m_no = @n.xhno.nsg13_hv_nmos[vds] - @n.xhno.nsg13_hv_nmos[vdss]
+let m_plx = @n.xhplx.nsg13_hv_pmos[vds] - @n.xhplx.nsg13_hv_pmos[vdss]
+let m_ply = @n.xhply.nsg13_hv_pmos[vds] - @n.xhply.nsg13_hv_pmos[vdss]
+let off_pk = @n.xhpk.nsg13_hv_pmos[vth] - @n.xhpk.nsg13_hv_pmos[vgs]
+wrdata thd.dat iload vcm m_po m_poc m_noc m_no m_plx m_ply off_pk
 .endc
 .end

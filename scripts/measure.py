@@ -110,6 +110,15 @@ def thd_db(samples, count):
     return float(20 * math.log10(math.sqrt(np.sum(harmonics ** 2)) / fundamental))
 
 
+def smallest_margin(margins):
+    """Smallest value over all samples of several margin signals, and the signal's name."""
+    if not margins:
+        raise MeasureError("no margin signals")
+    lowest = {name: float(np.min(samples)) for name, samples in margins.items()}
+    name = min(lowest, key=lowest.get)
+    return lowest[name], name
+
+
 def peak_to_peak(samples):
     return float(np.max(samples) - np.min(samples))
 

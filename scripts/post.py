@@ -44,14 +44,25 @@ def zout(folder):
     }
 
 
+# thd bench: vds above vdsat of the output stage and the mirror loads, read from replicas
+HEADROOM = ["m_po", "m_poc", "m_noc", "m_no", "m_plx", "m_ply"]
+
+
 def thd(folder):
-    data = measure.read_wrdata(os.path.join(folder, "thd.dat"), ["time", "iload", "vcm"])
+    names = ["time", "iload", "vcm"] + HEADROOM + ["off_pk"]
+    data = measure.read_wrdata(os.path.join(folder, "thd.dat"), names)
     start, count = 25e-6, 4
-    current = measure.resample_periods(data["time"], data["iload"], 1 / F_DRIVE, start, count)
-    common = measure.resample_periods(data["time"], data["vcm"], 1 / F_DRIVE, start, count)
+
+    def periods(name):
+        return measure.resample_periods(data["time"], data[name], 1 / F_DRIVE, start, count)
+
+    headroom, _ = measure.smallest_margin({name: periods(name) for name in HEADROOM})
+    catch_off, _ = measure.smallest_margin({"off_pk": periods("off_pk")})
     return {
-        "thd_db": measure.thd_db(current, count),
-        "vcm_pk_mv": 1e3 * measure.peak_deviation(common),
+        "thd_db": measure.thd_db(periods("iload"), count),
+        "vcm_pk_mv": 1e3 * measure.peak_deviation(periods("vcm")),
+        "headroom_mv": 1e3 * headroom,
+        "catch_off_mv": 1e3 * catch_off,
     }
 
 

@@ -251,3 +251,55 @@ def test_powerup_peak_takes_either_sign(tmp_path):
         figures = post.powerup(str(tmp_path))
         assert figures["ielec_pk_ua"] == pytest.approx(3.0, rel=1e-6)
         assert figures["ready_us"] == pytest.approx(30.0, abs=0.02)
+
+
+# headroom
+
+def test_smallest_margin_picks_the_lowest_in_either_order():
+    low, high = np.array([0.30, 0.12, 0.25]), np.array([0.40, 0.20, 0.35])
+    assert measure.smallest_margin({"a": low, "b": high}) == (pytest.approx(0.12), "a")
+    assert measure.smallest_margin({"a": high, "b": low}) == (pytest.approx(0.12), "b")
+
+
+def test_smallest_margin_keeps_the_sign():
+    assert measure.smallest_margin({"a": np.array([0.1, -0.05])})[0] == pytest.approx(-0.05)
+
+
+def test_smallest_margin_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_margin({})
+
+
+def thd_record(folder, dip_at, names=None):
+    time = np.linspace(0, 65e-6, 6501)
+    iload = 250e-6 * np.sin(2 * np.pi * 100e3 * time)
+    margins = {name: np.full(time.size, 0.3) for name in post.HEADROOM}
+    # the sink cascode's margin falls to 80 mV at each negative current peak
+    margins["m_noc"] = 0.3 - 0.22 * np.clip(-np.sin(2 * np.pi * 100e3 * time), 0, 1)
+    # a dip to -0.5 V at dip_at, which counts only inside the measured periods
+    margins["m_plx"] = np.where(np.abs(time - dip_at) < 0.2e-6, -0.5, 0.3)
+    off = 0.6 - 0.1 * np.sin(2 * np.pi * 100e3 * time)
+    columns = [time, iload, np.full(time.size, 1.65)] + list(margins.values()) + [off]
+    header = ["time", "iload", "vcm"] + list(margins) + ["off_pk"]
+    write_table(folder / "thd.dat", names or header, columns)
+
+
+def test_thd_headroom_is_the_lowest_margin_in_the_measured_periods(tmp_path):
+    thd_record(tmp_path, dip_at=10e-6)
+    figures = post.thd(str(tmp_path))
+    assert figures["headroom_mv"] == pytest.approx(80.0, abs=0.5)
+    assert figures["catch_off_mv"] == pytest.approx(500.0, abs=0.5)
+    assert figures["thd_db"] < -80
+
+
+def test_thd_headroom_sees_a_dip_inside_the_periods(tmp_path):
+    thd_record(tmp_path, dip_at=40e-6)
+    assert post.thd(str(tmp_path))["headroom_mv"] == pytest.approx(-500.0, abs=0.5)
+
+
+def test_thd_without_a_margin_column_fails(tmp_path):
+    header = ["time", "iload", "vcm"] + post.HEADROOM + ["off_pk"]
+    header[header.index("m_no")] = "m_nox"
+    thd_record(tmp_path, dip_at=10e-6, names=header)
+    with pytest.raises(measure.MeasureError):
+        post.thd(str(tmp_path))
