@@ -22,10 +22,10 @@ EHS2A HS2A 0 xdut.xcore.xmast.s2a 0 1
 EHFX HFX 0 xdut.xcore.xmast.fx 0 1
 
 * replicas, sizes as in the master
-XHPO HOUTC HG AVDD AVDD sg13_hv_pmos w=200u l=0.5u ng=20
-XHPOC HOUTP HVCO HOUTC AVDD sg13_hv_pmos w=200u l=0.5u ng=20
-XHNOC HOUTP HNCO HOUTN 0 sg13_hv_nmos w=200u l=0.5u ng=20
-XHNO HOUTN HNOB 0 0 sg13_hv_nmos w=200u l=2u ng=20
-XHPLX HMX HDY AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8
-XHPLY HMY HDY AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8
-XHPK HFX HVCL HS2A HS2A sg13_hv_pmos w=24u l=1u ng=2
+XHPO HOUTC HG AVDD AVDD sg13_hv_pmos w=200u l=0.5u ng=4
+XHPOC HOUTP HVCO HOUTC AVDD sg13_hv_pmos w=200u l=0.5u ng=4
+XHNOC HOUTP HNCO HOUTN 0 sg13_hv_nmos w=200u l=0.5u ng=4
+XHNO HOUTN HNOB 0 0 sg13_hv_nmos w=200u l=2u ng=4
+XHPLX HMX HDY AVDD AVDD sg13_hv_pmos w=80u l=2u ng=4
+XHPLY HMY HDY AVDD AVDD sg13_hv_pmos w=80u l=2u ng=4
+XHPK HFX HVCL HS2A HS2A sg13_hv_pmos w=24u l=1u

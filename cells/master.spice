@@ -28,43 +28,43 @@ XRNCO NCOX VSS VSS rppd w=0.5u l=86u                $ 45 kohm, flat with tempera
 XPNOB NOB PN AVDD AVDD sg13_hv_pmos w=15u l=1u
 XNNOB NOB NOB VSS VSS sg13_hv_nmos w=4u l=2u      $ a fiftieth of the sink
 XNVCL VCL IBN VSS VSS sg13_hv_nmos w=4u l=4u
-XPVCL VCL VCL AVDD AVDD sg13_hv_pmos w=40u l=1u ng=4  $ wide, so VCL sits 0.74 V below AVDD, about VT
+XPVCL VCL VCL AVDD AVDD sg13_hv_pmos w=40u l=1u  $ wide, so VCL sits 0.74 V below AVDD, about VT
 
 * input pair, VINP and VINN
 * split tails so R_deg carries no DC, 80 uA so the 25 uA peak stays under 35 %
-XPT1 S1A PB AVDD AVDD sg13_hv_pmos w=120u l=1u ng=6   $ vdsat 0.18 V, 120 um2 for 0.45 % matching
-XPT2 S1B PB AVDD AVDD sg13_hv_pmos w=120u l=1u ng=6
-XP1A FX VINP S1A S1A sg13_hv_pmos w=240u l=1u ng=12   $ gm/ID 11.0, moderate inversion, Vov 0.10 V
-XP1B FY VINN S1B S1B sg13_hv_pmos w=240u l=1u ng=12
+XPT1 S1A PB AVDD AVDD sg13_hv_pmos w=120u l=1u ng=2   $ vdsat 0.18 V, 120 um2 for 0.45 % matching
+XPT2 S1B PB AVDD AVDD sg13_hv_pmos w=120u l=1u ng=2
+XP1A FX VINP S1A S1A sg13_hv_pmos w=240u l=1u ng=4   $ gm/ID 11.0, moderate inversion, Vov 0.10 V
+XP1B FY VINN S1B S1B sg13_hv_pmos w=240u l=1u ng=4
 XRD1 S1A S1B VSS rppd w=1u l=34u                      $ 9 kohm, R_deg I_T = 0.72 V
 
 * sense pair, SENSE_HI on OUTP and SENSE_LO on LOADP
 * n-well on the source, so 1.9 V on SENSE_HI still leaves 0.2 V across the tail at 3.0 V
-XPT3 S2A PB AVDD AVDD sg13_hv_pmos w=120u l=1u ng=6
-XPT4 S2B PB AVDD AVDD sg13_hv_pmos w=120u l=1u ng=6
-XP2A FY SENSE_HI S2A S2A sg13_hv_pmos w=240u l=1u ng=12
-XP2B FX SENSE_LO S2B S2B sg13_hv_pmos w=240u l=1u ng=12
+XPT3 S2A PB AVDD AVDD sg13_hv_pmos w=120u l=1u ng=2
+XPT4 S2B PB AVDD AVDD sg13_hv_pmos w=120u l=1u ng=2
+XP2A FY SENSE_HI S2A S2A sg13_hv_pmos w=240u l=1u ng=4
+XP2B FX SENSE_LO S2B S2B sg13_hv_pmos w=240u l=1u ng=4
 XRD2 S2A S2B VSS rppd w=1u l=34u
 
 * catch for the SENSE_HI tail
 * Once OUTP climbs past the pair's range, both sense devices cut off and the loop
 * latches with OUTP at AVDD. The catch then steers the stranded tail into FX, which
 * reads as too much output current and turns the output PMOS off.
-XPK FX VCL S2A S2A sg13_hv_pmos w=24u l=1u ng=2       $ a tenth of the sense device, gate 0.4 V above its source
+XPK FX VCL S2A S2A sg13_hv_pmos w=24u l=1u       $ a tenth of the sense device, gate 0.4 V above its source
 
 * folding sinks
 * 225 uA each, 352 um2 so their mismatch stays near 0.3 %
-XNFX FX IBN VSS VSS sg13_hv_nmos w=88u l=4u ng=8
-XNFY FY IBN VSS VSS sg13_hv_nmos w=88u l=4u ng=8
-XNCX G NC FX VSS sg13_hv_nmos w=20u l=1u ng=2        $ 60 uA folding branch
-XNCY DY NC FY VSS sg13_hv_nmos w=20u l=1u ng=2
+XNFX FX IBN VSS VSS sg13_hv_nmos w=88u l=4u ng=4
+XNFY FY IBN VSS VSS sg13_hv_nmos w=88u l=4u ng=4
+XNCX G NC FX VSS sg13_hv_nmos w=20u l=1u        $ 60 uA folding branch
+XNCY DY NC FY VSS sg13_hv_nmos w=20u l=1u
 
 * mirror load
 * low-voltage cascode, diode on the FY side so that G falls when the load needs more current
-XPLY MY DY AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8   $ 160 um2, vdsat 0.24 V, short for a high pole at DY
-XPLX MX DY AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8
-XPCY DY VCP MY AVDD sg13_hv_pmos w=120u l=1u ng=12   $ wide, vdsat 0.17 V under G
-XPCX G VCP MX AVDD sg13_hv_pmos w=120u l=1u ng=12
+XPLY MY DY AVDD AVDD sg13_hv_pmos w=80u l=2u ng=4   $ 160 um2, vdsat 0.24 V, short for a high pole at DY
+XPLX MX DY AVDD AVDD sg13_hv_pmos w=80u l=2u ng=4
+XPCY DY VCP MY AVDD sg13_hv_pmos w=120u l=1u ng=2   $ wide, vdsat 0.17 V under G
+XPCX G VCP MX AVDD sg13_hv_pmos w=120u l=1u ng=2
 
 * dominant pole
 XCG AVDD G cap_cmim w=63u l=63u                       $ 6 pF, sets the loop crossover
@@ -72,13 +72,13 @@ XWG G VSS cparasitic c=30f
 
 * output transconductor
 * 500 uA at gm/ID 6.5, strong inversion for THD
-XPO OUTC G AVDD AVDD sg13_hv_pmos w=200u l=0.5u ng=20
-XPOC OUTP VCO OUTC AVDD sg13_hv_pmos w=200u l=0.5u ng=20
+XPO OUTC G AVDD AVDD sg13_hv_pmos w=200u l=0.5u ng=4
+XPOC OUTP VCO OUTC AVDD sg13_hv_pmos w=200u l=0.5u ng=4
 
 * bias sink
 * wide, so both devices fit under OUTP at its 0.83 V low
-XNOC OUTP NCO OUTN VSS sg13_hv_nmos w=200u l=0.5u ng=20  $ vdsat 0.17 V
-XNO OUTN NOB VSS VSS sg13_hv_nmos w=200u l=2u ng=20    $ vdsat 0.28 V
+XNOC OUTP NCO OUTN VSS sg13_hv_nmos w=200u l=0.5u ng=4  $ vdsat 0.17 V
+XNO OUTN NOB VSS VSS sg13_hv_nmos w=200u l=2u ng=4    $ vdsat 0.28 V
 
 * sense resistor
 XRS OUTP LOADP VSS rppd w=4u l=15.15u                 $ 1 kohm, Gdrive = 1/Rs
