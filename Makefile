@@ -3,8 +3,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS     := build/layout/master.gds
 
-.PHONY: all setup gmid typ test pytest signoff clean
+.PHONY: all setup gmid typ layout layout-png test pytest signoff clean
 
 all: cosim
 
@@ -17,13 +18,23 @@ setup:
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-typ: setup cosim
+typ: setup cosim $(GDS)
 	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt --samples 0
+
+# the drawn master: gdstk composes the kit's PCells, then DRC, LVS and the extracted ac bench
+$(GDS): layout/master.py cells/master.spice | setup
+	$(PYTHON) layout/master.py
+
+layout: setup $(GDS)
+	$(SIGNOFF) run signoff/master.toml
+
+layout-png: $(GDS)
+	$(PYTHON) layout/png.py $(GDS) doc/master_layout.png 640
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim $(GDS)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
