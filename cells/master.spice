@@ -68,7 +68,6 @@ XPCX G VCP MX AVDD sg13_hv_pmos w=120u l=1u ng=2
 
 * dominant pole
 XCG AVDD G cap_cmim w=63u l=63u                       $ 6 pF, sets the loop crossover
-XWG G VSS cparasitic c=30f
 
 * output transconductor
 * 500 uA at gm/ID 6.5, strong inversion for THD
@@ -82,8 +81,6 @@ XNO OUTN NOB VSS VSS sg13_hv_nmos w=200u l=2u ng=4    $ vdsat 0.28 V
 
 * sense resistor
 XRS OUTP LOADP VSS rppd w=4u l=15.15u                 $ 1 kohm, Gdrive = 1/Rs
-XWO OUTP VSS cparasitic c=50f
-XWL LOADP VSS cparasitic c=50f
 
 * power-down
 XSG G PDB AVDD AVDD sg13_hv_pmos w=2u l=0.5u
