@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are
-from schematic runs at the corner named.
+Each entry is a failure met while the driver was built, with its cause and the fix. Figures are
+from schematic runs at the corner named, unless an entry says otherwise.
 
 Master latches with OUTP at AVDD
 --------------------------------
@@ -76,3 +76,31 @@ Trim DAC output capacitance
 The first DAC tied its PMOS cascode gate into the reference diode. The cascodes' gate-drain charge
 was then mirrored 16 times and looked like 0.3 pF at LOADP. The cascode gate now has its own
 1.25 uA branch, and LOADP sees 40 to 80 fF from the DAC.
+
+Sink cascode in triode at ss_hot
+--------------------------------
+
+The sink cascode XNOC took its gate from a diode whose voltage rises with temperature. At ss_hot,
+with 500 uA peak-to-peak into 1 kohm, OUTN fell to 0.63 V, which left XNOC 0.200 V against a vdsat
+of 0.253 V for 16 % of each period. THD was -52.4 dB there, HD2 dominant. The gate now comes from a
+replica stack whose lower device sets the drop across XNO, so the margin tracks XNO's own vdsat.
+XNOC was widened to 200/0.5 um to lower its own vdsat. THD at ss_hot is -56.9 dB.
+
+Output PMOS and mirror loads short of headroom
+----------------------------------------------
+
+At the 756 uA peak at ss_cold XPO had 40 mV above vdsat, and the mirror loads XPLX and XPLY had 61
+to 70 mV. Both cascode gates came from fixed diodes. Each now has a replica stack (VCO for XPOC, a
+triode bottom device for VCP that sets the mirror loads' vds at 0.38 V), and the thd bench measures
+the smallest margin from replicas over whole periods. The smallest is 126.6 mV, at ff_cold.
+
+Sink bias shared with the tails cost 30 degrees of phase margin
+---------------------------------------------------------------
+
+The first repair of the sink cascode fed its replica stacks from PB, the tails' gate node. The
+tails' gate-drain capacitance then coupled the sense pair's common mode into every NMOS bias, and
+the master's phase margin fell from 66 deg to 41 deg at ss_hot in calibration mode. Variants of the
+master, run through the loop bench, separated the parts: the output sink on IBN gave 63.3 deg, a
+diode node of its own for the NMOS-side bias 62.9 deg, and the 1 pF decaps on the new gate nodes
+added 6.5 deg. The NMOS-side branches now hang off PN, a diode node of their own, and the gate
+nodes carry decaps. The margin is 72.7 to 75.9 deg at ss_hot.
