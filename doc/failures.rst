@@ -76,3 +76,17 @@ Trim DAC output capacitance
 The first DAC tied its PMOS cascode gate into the reference diode. The cascodes' gate-drain charge
 was then mirrored 16 times and looked like 0.3 pF at LOADP. The cascode gate now has its own
 1.25 uA branch, and LOADP sees 40 to 80 fF from the DAC.
+
+Master phase row judged on the schematic
+----------------------------------------
+
+The first sign-off configuration of the drawn master listed every leaf cell, the master with its
+GDS and the others with no layout, so that they would stand in its ac testbench as schematics. The
+bench did simulate the extracted master (the netlist came from Magic), but sign-off judged the row
+as met on the schematic only, because cells of its testbench had no layout, and failed it with
+"por, level_up, level_down, bias, slave and 3 more has no layout yet". The four phases were the same
+as in the passing run (1.77 to 2.78 deg). This was seen again by running the spec check of that
+earlier configuration on a copy of the project.
+
+Fix: the master configuration lists the master alone and brings the other leaf cells into its
+testbench as schematics through its SPICE includes. ``signoff run signoff/master.toml`` now passes.
