@@ -36,8 +36,9 @@ search against a 20 kohm dummy read by an open-loop comparator.
 
 Every figure below is from the schematic with estimated wire loads, made by `signoff sim` on the
 configuration `signoff/excitationdriver.toml`, worst over the four locked corners (tt; ss at -40 C
-and 105 C with 3.0 V; ff at -40 C with 3.6 V) unless the row says otherwise. Nothing is drawn or
-extracted yet, so no figure here is from a layout.
+and 105 C with 3.0 V; ff at -40 C with 3.6 V) unless the row says otherwise. They were made before
+the master was drawn. The drawn master, its sign-off and its figures at tt on the extracted netlist
+are in `doc/layout.rst`.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
@@ -117,4 +118,5 @@ make typ     # the system bench at typical, printing its figures
 make test    # builds everything, runs the project's own tests, then signoff run on each configuration
 ```
 
-`make gmid` regenerates the gm/ID, intrinsic gain and fT tables in `doc/gmid/`.
+`make layout` draws the master and runs its sign-off (`signoff/master.toml`), and `make layout-png`
+redraws its picture in `doc/`. `make gmid` regenerates the gm/ID, intrinsic gain and fT tables in `doc/gmid/`.
