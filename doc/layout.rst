@@ -212,7 +212,7 @@ are in the Results table of the README.
      - 27.75 us
      - 27.75 us
    * - powerup
-     - Largest DRIVE at AVDD level while READY is low
+     - Highest level-shifted DRIVE while READY is low
      - 52 mV
      - 61 mV
 
