@@ -104,3 +104,17 @@ master, run through the loop bench, separated the parts: the output sink on IBN 
 diode node of its own for the NMOS-side bias 62.9 deg, and the 1 pF decaps on the new gate nodes
 added 6.5 deg. The NMOS-side branches now hang off PN, a diode node of their own, and the gate
 nodes carry decaps. The margin is 72.7 to 75.9 deg at ss_hot.
+
+Master phase row judged on the schematic
+----------------------------------------
+
+The first sign-off configuration of the drawn master listed every leaf cell, the master with its
+GDS and the others with no layout, so that they would stand in its ac testbench as schematics. The
+bench did simulate the extracted master (the netlist came from Magic), but sign-off judged the row
+as met on the schematic only, because cells of its testbench had no layout, and failed it with
+"por, level_up, level_down, bias, slave and 3 more has no layout yet". The four phases were the same
+as in the passing run (1.77 to 2.78 deg). This was seen again by running the spec check of that
+earlier configuration on a copy of the project.
+
+Fix: the master configuration lists the master alone and brings the other leaf cells into its
+testbench as schematics through its SPICE includes. ``signoff run signoff/master.toml`` now passes.
