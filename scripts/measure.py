@@ -110,6 +110,18 @@ def thd_db(samples, count):
     return float(20 * math.log10(math.sqrt(np.sum(harmonics ** 2)) / fundamental))
 
 
+def fundamental(samples, count):
+    """Complex peak amplitude of the fundamental of a signal sampled over exactly count periods."""
+    samples = np.asarray(samples, dtype=float)
+    if count < 1 or samples.size < 4 * count:
+        raise MeasureError(f"{samples.size} samples cannot hold {count} periods")
+    phase = 2 * np.pi * count * np.arange(samples.size) / samples.size
+    value = 2 * np.sum(samples * np.exp(-1j * phase)) / samples.size
+    if abs(value) <= 0:
+        raise MeasureError("no fundamental")
+    return complex(value)
+
+
 def smallest_margin(margins):
     """Smallest value over all samples of several margin signals, and the signal's name."""
     if not margins:

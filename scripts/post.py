@@ -66,6 +66,32 @@ def thd(folder):
     }
 
 
+# fullswing bench: settled whole periods of each run, from its start and count
+FULL_SWING = {10e3: ("fullswing_10k.dat", 25e-6, 2), 500e3: ("fullswing_500k.dat", 15e-6, 5)}
+
+
+def fullswing(folder):
+    freq, gain, current = [], [], {}
+    for frequency, (name, start, count) in FULL_SWING.items():
+        data = measure.read_wrdata(os.path.join(folder, name), ["time", "iload", "vdrive"])
+
+        def fundamental(signal):
+            samples = measure.resample_periods(data["time"], data[signal], 1 / frequency, start, count)
+            return measure.fundamental(samples, count)
+
+        drive, load = fundamental("vdrive"), fundamental("iload")
+        freq.append(frequency)
+        gain.append(load / drive)
+        current[frequency] = 2 * abs(load)
+    freq, gain = np.array(freq), np.array(gain)
+    return {
+        "fs_flat_pct": measure.flatness_pct(freq, gain),
+        "fs_phase_deg": measure.phase_delay_deg(freq, gain, at=500e3),
+        "fs_pp_10k_ua": 1e6 * current[10e3],
+        "fs_pp_500k_ua": 1e6 * current[500e3],
+    }
+
+
 def loop(folder):
     figures = {}
     for name in ("master", "slave"):
@@ -124,7 +150,8 @@ def powerup(folder):
     }
 
 
-BENCHES = {"ac": ac, "zout": zout, "thd": thd, "loop": loop, "system": system, "powerup": powerup}
+BENCHES = {"ac": ac, "zout": zout, "thd": thd, "fullswing": fullswing, "loop": loop, "system": system,
+           "powerup": powerup}
 
 
 def main(argv):

@@ -122,6 +122,81 @@ def test_peak_deviation_takes_either_sign():
     assert measure.peak_magnitude(np.array([0.5, 2.0, -1.0])) == pytest.approx(2.0)
 
 
+def test_fundamental_of_a_known_sine():
+    omega = 2 * math.pi * 500e3
+    for amplitude, lag in ((1.0, 3.0), (2.0, -3.0)):
+        samples = sampled(lambda t: 0.4 + amplitude * np.cos(omega * t - math.radians(lag)), count=5, period=2e-6)
+        value = measure.fundamental(samples, 5)
+        assert abs(value) == pytest.approx(amplitude, rel=1e-3)
+        assert -math.degrees(np.angle(value)) == pytest.approx(lag, abs=0.01)
+
+
+def test_fundamental_needs_whole_periods_of_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(np.ones(7), 2)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(np.zeros(512), 1)
+
+
+def fullswing_record(folder, ratio, lag_deg, lag_10k_deg=0.1, sign=1.0, skip=None):
+    for frequency, name, stop, step in ((10e3, "fullswing_10k.dat", 225e-6, 50e-9),
+                                        (500e3, "fullswing_500k.dat", 25e-6, 4e-9)):
+        if name == skip:
+            continue
+        time = np.arange(0, stop + step / 2, step)
+        phase = 2 * np.pi * frequency * (time - 5e-6)
+        on = time > 5e-6
+        lag = math.radians(lag_deg if frequency == 500e3 else lag_10k_deg)
+        gain = ratio if frequency == 500e3 else 1.0
+        drive = on * 0.25 * np.sin(phase)
+        load = on * (-2e-7 + sign * gain * 250e-6 * np.sin(phase - lag))
+        write_table(folder / name, ["time", "iload", "vdrive"], [time, load, drive])
+
+
+def test_fullswing_flatness_and_phase(tmp_path):
+    fullswing_record(tmp_path, 0.992, 3.0)
+    figures = post.fullswing(str(tmp_path))
+    assert figures["fs_flat_pct"] == pytest.approx(0.8, abs=0.01)
+    assert figures["fs_phase_deg"] == pytest.approx(2.9, abs=0.02)
+    assert figures["fs_pp_10k_ua"] == pytest.approx(500.0, rel=1e-3)
+    assert figures["fs_pp_500k_ua"] == pytest.approx(496.0, rel=1e-3)
+
+
+def test_fullswing_sees_a_halved_amplitude_and_a_lead(tmp_path):
+    fullswing_record(tmp_path, 0.5, -3.0)
+    figures = post.fullswing(str(tmp_path))
+    assert figures["fs_flat_pct"] == pytest.approx(50.0, abs=0.05)
+    assert figures["fs_phase_deg"] == pytest.approx(-3.1, abs=0.02)
+
+
+def test_fullswing_of_an_inverted_load_current_keeps_its_delay(tmp_path):
+    fullswing_record(tmp_path, 0.992, 3.0, sign=-1.0)
+    figures = post.fullswing(str(tmp_path))
+    assert figures["fs_flat_pct"] == pytest.approx(0.8, abs=0.01)
+    assert figures["fs_phase_deg"] == pytest.approx(2.9, abs=0.02)
+
+
+def test_fullswing_fails_without_a_run_or_a_column(tmp_path):
+    fullswing_record(tmp_path, 1.0, 3.0, skip="fullswing_500k.dat")
+    with pytest.raises(measure.MeasureError):
+        post.fullswing(str(tmp_path))
+    assert post.main(["post.py", "fullswing", str(tmp_path)]) == 1
+    fullswing_record(tmp_path, 1.0, 3.0)
+    path = tmp_path / "fullswing_500k.dat"
+    path.write_text(path.read_text().replace("vdrive", "vdrv", 1))
+    with pytest.raises(measure.MeasureError):
+        post.fullswing(str(tmp_path))
+
+
+def test_fullswing_fails_on_a_short_run(tmp_path):
+    fullswing_record(tmp_path, 1.0, 3.0)
+    path = tmp_path / "fullswing_500k.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:5000]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.fullswing(str(tmp_path))
+
+
 # logic events
 
 def test_crossings_keep_their_direction():
