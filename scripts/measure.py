@@ -85,6 +85,13 @@ def phase_margin_deg(freq, loop_gain):
     return float(180 + crossing)
 
 
+def phase_lag_deg(gain, reference):
+    """Phase lag of a complex gain in degrees, with the polarity of a low-frequency reference gain removed."""
+    if np.real(reference) == 0:
+        raise MeasureError("the reference gain has no polarity")
+    return float(-np.degrees(np.angle(np.sign(np.real(reference)) * gain)))
+
+
 def magnitude_at(freq, response, at):
     return float(abs(_value_at(freq, np.real(response), at) + 1j * _value_at(freq, np.imag(response), at)))
 

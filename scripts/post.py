@@ -84,9 +84,12 @@ def fullswing(folder):
         gain.append(load / drive)
         current[frequency] = 2 * abs(load)
     freq, gain = np.array(freq), np.array(gain)
+
+    # the 10 kHz run sets the polarity, as the lowest point of the ac bench does
     return {
         "fs_flat_pct": measure.flatness_pct(freq, gain),
-        "fs_phase_deg": measure.phase_delay_deg(freq, gain, at=500e3),
+        "fs_phase_deg": measure.phase_lag_deg(gain[1], gain[0]),
+        "fs_phase_10k_deg": measure.phase_lag_deg(gain[0], gain[0]),
         "fs_pp_10k_ua": 1e6 * current[10e3],
         "fs_pp_500k_ua": 1e6 * current[500e3],
     }

@@ -80,6 +80,15 @@ def test_phase_margin_refuses_a_loop_without_gain_or_of_the_wrong_sign():
         measure.phase_margin_deg(FREQ, np.full(FREQ.size, 10.0 + 0j))
 
 
+def test_phase_lag_removes_the_reference_polarity():
+    gain = np.exp(-1j * math.radians(3.0))
+    assert measure.phase_lag_deg(gain, 1.0 + 0j) == pytest.approx(3.0, abs=1e-9)
+    assert measure.phase_lag_deg(-gain, -1.0 + 0j) == pytest.approx(3.0, abs=1e-9)
+    assert measure.phase_lag_deg(np.conj(gain), 1.0 + 0j) == pytest.approx(-3.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_lag_deg(gain, 1j)
+
+
 def test_magnitude_at():
     response = 1e6 / (1 + 1j * FREQ / 100e3)
     assert measure.magnitude_at(FREQ, response, 10e3) == pytest.approx(1e6 / math.hypot(1, 0.1), rel=1e-3)
@@ -157,7 +166,8 @@ def test_fullswing_flatness_and_phase(tmp_path):
     fullswing_record(tmp_path, 0.992, 3.0)
     figures = post.fullswing(str(tmp_path))
     assert figures["fs_flat_pct"] == pytest.approx(0.8, abs=0.01)
-    assert figures["fs_phase_deg"] == pytest.approx(2.9, abs=0.02)
+    assert figures["fs_phase_deg"] == pytest.approx(3.0, abs=0.02)
+    assert figures["fs_phase_10k_deg"] == pytest.approx(0.1, abs=0.01)
     assert figures["fs_pp_10k_ua"] == pytest.approx(500.0, rel=1e-3)
     assert figures["fs_pp_500k_ua"] == pytest.approx(496.0, rel=1e-3)
 
@@ -166,14 +176,14 @@ def test_fullswing_sees_a_halved_amplitude_and_a_lead(tmp_path):
     fullswing_record(tmp_path, 0.5, -3.0)
     figures = post.fullswing(str(tmp_path))
     assert figures["fs_flat_pct"] == pytest.approx(50.0, abs=0.05)
-    assert figures["fs_phase_deg"] == pytest.approx(-3.1, abs=0.02)
+    assert figures["fs_phase_deg"] == pytest.approx(-3.0, abs=0.02)
 
 
 def test_fullswing_of_an_inverted_load_current_keeps_its_delay(tmp_path):
     fullswing_record(tmp_path, 0.992, 3.0, sign=-1.0)
     figures = post.fullswing(str(tmp_path))
     assert figures["fs_flat_pct"] == pytest.approx(0.8, abs=0.01)
-    assert figures["fs_phase_deg"] == pytest.approx(2.9, abs=0.02)
+    assert figures["fs_phase_deg"] == pytest.approx(3.0, abs=0.02)
 
 
 def test_fullswing_fails_without_a_run_or_a_column(tmp_path):
