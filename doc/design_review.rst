@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Fin
 come from that review. Findings R1 and R2 come from a second reading of the plan and the
 specification, in which nothing was simulated. Each row gives the failing case, its severity, the
 fix (or the reason for none), the test or run that covers it and its state in this first cut. Every
-figure is from the schematic.
+figure is from the schematic unless the row names the extracted master.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,8 @@ figure is from the schematic.
      - medium
      - Output PMOS and NMOS sink at 500 uA in strong inversion (gm/ID 6.6 for the PMOS).
      - The thd bench at every corner with the input set for 500 uA peak-to-peak at the corner's Rs.
-       The run at the passives crossing is not made yet.
+       Run once outside CI at the passives crossings on the extracted master: -57.9 dB at
+       ss_hot_bcs and -60.0 dB at ff_cold_wcs (Crossings of the ranges).
    * - DR8
      - At 3.6 V, gates that swing rail to rail see more than the 3.3 V of the process
        specification.
@@ -81,7 +82,9 @@ figure is from the schematic.
      - The ac bench is small-signal while the rows name a full-amplitude drive.
      - low
      - Phase budget taken at full amplitude.
-     - The full-amplitude transients at 10 kHz and 500 kHz at ss_hot are not made yet.
+     - The fullswing bench, run once outside CI at ss_hot on the extracted master: 2.88 deg and
+       0.044 % at full amplitude against 2.78 deg and 0.035 % from the ac bench (Crossings of the
+       ranges).
    * - R1
      - With en already high while DVDD ramps, nothing resets the logic, whose flops can wake with
        DRIVE high, PD low and code 000000.
