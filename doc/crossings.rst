@@ -255,3 +255,8 @@ At full swing the lag at 500 kHz grows by 0.10 deg, a factor of 1.036, and the g
 falls by 0.009 % more than in the small-signal run. Finding DR10 of the design review had
 estimated a growth by a factor of about 1.18. Both rows keep their margin at full amplitude, so
 the small-signal ac bench stands for them.
+
+To see whether the 4 ns step limit sets the phase, the same deck was run once more at ss_hot with
+the 500 kHz step limit halved to 2 ns. That copy was a scratch deck and is not kept in the
+project. It read 2.8802 deg and 0.0442 % against 2.8803 deg and 0.0442 %, so the step limit of the
+kept deck is fine enough. The fullswing bench took 350 s at ss_hot, and 412 s with 2 ns steps.
