@@ -57,7 +57,7 @@ Corners
        capacitors
 
 The locked fast corner is cold at 3.6 V. At ff_hot the fast transistors meet the high temperature
-and the lowest supply, which gives the least headroom a fast part can see. The two passives
+and the lowest supply instead. The two passives
 crossings break the usual pairing of the transistor and resistor corners. At ss_hot_bcs, Rs and
 every rppd bias resistor are at their lowest (234 ohm/sq against 286 at wcs) while the transistors
 are slowest, and the 20 kohm dummy falls to about 12.5 kohm. At ff_cold_wcs the fastest
@@ -67,7 +67,7 @@ Results at the crossings
 ------------------------
 
 Each bench was run once at each crossing with ``signoff sim -j 1 runs/review.toml BENCH --corner
-CORNER --out build/BENCH_CORNER``. The thd bench sets its drive from a replica of Rs, so the load
+CORNER --out build/BENCH_CORNER`` (the ac runs at ff_hot and ff_cold_wcs without ``-j 1``). The thd bench sets its drive from a replica of Rs, so the load
 always carries 500 uA peak-to-peak. Where a row is taken at 100 ohm and 1 kohm, or in drive and
 calibration, the table gives the worst value. Every row was met.
 
