@@ -85,6 +85,13 @@ def phase_margin_deg(freq, loop_gain):
     return float(180 + crossing)
 
 
+def phase_lag_deg(gain, reference):
+    """Phase lag of a complex gain in degrees, with the polarity of a low-frequency reference gain removed."""
+    if np.real(reference) == 0:
+        raise MeasureError("the reference gain has no polarity")
+    return float(-np.degrees(np.angle(np.sign(np.real(reference)) * gain)))
+
+
 def magnitude_at(freq, response, at):
     return float(abs(_value_at(freq, np.real(response), at) + 1j * _value_at(freq, np.imag(response), at)))
 
@@ -108,6 +115,18 @@ def thd_db(samples, count):
         raise MeasureError("no fundamental")
     harmonics = spectrum[[count * k for k in range(2, 11) if count * k < spectrum.size]]
     return float(20 * math.log10(math.sqrt(np.sum(harmonics ** 2)) / fundamental))
+
+
+def fundamental(samples, count):
+    """Complex peak amplitude of the fundamental of a signal sampled over exactly count periods."""
+    samples = np.asarray(samples, dtype=float)
+    if count < 1 or samples.size < 4 * count:
+        raise MeasureError(f"{samples.size} samples cannot hold {count} periods")
+    phase = 2 * np.pi * count * np.arange(samples.size) / samples.size
+    value = 2 * np.sum(samples * np.exp(-1j * phase)) / samples.size
+    if abs(value) <= 0:
+        raise MeasureError("no fundamental")
+    return complex(value)
 
 
 def smallest_margin(margins):
