@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Findings DR1 to DR10
 come from that review. Findings R1 and R2 come from a second reading of the plan and the
 specification, in which nothing was simulated. Each row gives the failing case, its severity, the
-fix (or the reason for none), the test or run that covers it and its state in this first cut. Every
-figure is from the schematic unless the row names the extracted master.
+fix (or the reason for none), the test or run that covers it and its state. Figures in this first
+table are from the schematic unless a row names the extracted master.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +100,105 @@ figure is from the schematic unless the row names the extracted master.
      - The loop bench injects in series with both sense pins at once: equal halves for the slave,
        read as a mean, and opposite halves for the master, read as a difference.
      - The loop bench, rows stability_master and stability_slave.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review, from its netlists and from its benches' waveforms at
+the four locked corners without mismatch. Each case below was measured on the schematic of the
+first cut. The "after" figures name their run, and whether the master was the schematic or its
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - C1
+     - The sink cascode XNOC ran in triode at ss_hot. With 500 uA peak-to-peak into 1 kohm, OUTP
+       fell to 0.83 V while OUTN sat at 0.63 to 0.66 V, so XNOC had 0.200 V across it against a
+       vdsat of 0.253 V for 16 % of each period. Its gate came from a diode that rises with
+       temperature. THD was worst there (-52.4 dB, HD2 dominant) against -58 to -63 dB elsewhere.
+     - Each output cascode gate now comes from a replica stack at 10 uA. The top device of a
+       stack has the cascode's current density and the bottom device sets the drop left across
+       the device under the cascode, so the margin follows that device's own vdsat over corners.
+       XNOC is 200/0.5 um. Three 1 pF MIM decaps hold the new gate nodes.
+     - Row headroom (own, at least 50 mV, 100 ohm and 1 kohm) from replicas in the thd bench.
+       Schematic, ``signoff sim signoff/excitationdriver.toml thd --corner C --schematic``:
+       headroom_mv 138.7 (tt), 127.3 (ss_cold), 150.5 (ss_hot), 126.6 (ff_cold); THD -59.4,
+       -59.0, -56.9 and -61.6 dB. Extracted master at tt: headroom 130.4 mV, THD -59.16 dB.
+       Met.
+   * - C2
+     - XPO had 40 mV above vdsat at the 756 uA peak at ss_cold and the mirror loads XPLX and XPLY
+       61 to 70 mV. At ss_hot the catch device XPK conducted 0.15 uA near the positive peak into
+       1 kohm, a 0.6 % dent in the peak.
+     - The mirror cascode gate VCP comes from a replica with a triode bottom device that drops
+       0.38 V, which sets the mirror loads' vds. XPO's cascode XPOC takes its gate from its own
+       replica (VCO). The catch device's gate VCL sits 0.74 V below AVDD from a wide diode.
+     - Row headroom as in C1, and row catch_off (own, at least 100 mV below threshold):
+       390.5 mV at ss_cold to 1011 mV (schematic). Extracted master at tt: 703 mV. Met.
+   * - C7
+     - Sign-off noted on ac, zout, thd and loop that their operating point came only from
+       ngspice's transient fallback, so a node could float or be unsettled.
+     - No circuit change. Each cell alone converges by Newton. The master alone with its loop
+       closed fails gmin and source stepping, and converges open-loop or powered down. A DC
+       sweep of AVDD (master alone, tt, VCM at AVDD/2) shows a fold with two states between
+       1.54 V and 1.64 V, where the up and down sweeps differ. Source stepping follows that path
+       and stops at the fold. From 1.66 V to 3.3 V both sweeps agree, so the operating range has
+       a single state. Newton started from the fallback's solution, or from other starts, ends on
+       the same point.
+     - The fallback's operating point against the end of a 400 us transient of the same deck from
+       a supply ramp. SEE_C7_RESULTS
+
+Review of the drawn core
+------------------------
+
+These findings were raised against the plan for the drawn master, before it was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - DR11
+     - Sense taps drawn at the terminals of Rs would join SENSE_HI to OUTP and SENSE_LO to LOADP
+       inside the cell, while the schematic keeps four ports for the loop bench, so LVS and every
+       extracted bench would fail.
+     - high
+     - SENSE_HI and SENSE_LO are nets of their own, with their pins beside the OUTP and LOADP pins
+       at the two ends of Rs. The join in the top cell is the Kelvin point.
+     - LVS of the master in ``signoff run signoff/master.toml``: 58 devices and 11 ports match.
+       Met.
+   * - DR12
+     - Magic writes one device per finger. With the fingers split by hand the master grew from 36
+       to about 200 devices and the first 24 us of the system deck ran 48 % slower.
+     - high
+     - The master was redrawn with fewer, wider fingers (four for the pair devices, the output
+       stage and the sinks, two for the tails and mirror cascodes, one for small devices) with
+       widths and lengths unchanged.
+     - The system bench's CPU time with the extracted master at tt. SEE_DR12
+   * - DR13
+     - Once the master is drawn, every bench simulates its extraction, so a fault patched into the
+       master's schematic reaches no bench and only LVS sees it.
+     - high
+     - The circuit fault is planted in the slave, which stays a schematic: its Miller capacitor a
+       decade low.
+     - Fault ``slave_miller_low`` in the driver's configuration fails row stability_slave.
+       SEE_DR13
+   * - DR15
+     - A master-alone bench would put an ideal VMID source where the slave stands and a bench
+       current where the bias block stands.
+     - medium
+     - The master's row runs the driver's own ac deck with only the master drawn. The other leaf
+       cells enter that configuration as schematics through its SPICE includes. Listed as cells
+       with no layout, they made sign-off judge the row on the schematic only, although the
+       netlist held the extracted master.
+     - Row master_phase of ``signoff run signoff/master.toml``: 2.20 deg (tt), 2.17 (ss_cold),
+       2.78 (ss_hot), 1.77 (ff_cold), extracted master, limit 4 deg. Met.
