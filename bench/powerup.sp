@@ -1,5 +1,5 @@
 Excitation driver: power-up with enable already high, logic waking in its worst state
-.param rload=1000
+.param rload=1000 refine=1
 .include cells/excitation_driver.spice
 
 * AVDD first with DVDD absent, then a slow DVDD ramp
@@ -8,16 +8,17 @@ VDVDD DVDD 0 pwl(0 0 10u 0 30u {dvdd})
 
 .include bench/reference.inc
 
-* drive input at rest
-VCM VCM 0 {vdd/2}
+* drive input at rest, its common mode rising with AVDD
+VCM VCM 0 pwl(0 0 5u {vdd/2})
 RSIGP VCM VINP 50
 RSIGN VCM VINN 50
 
-* clock runs and en is high throughout, both through kit buffers on DVDD
-VCLK CLKS 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+* clock runs and en is high throughout, both rising with DVDD and through kit buffers
+VCLKU CLKU 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+BCLK CLKS 0 V = v(CLKU) * v(DVDD)
 RCLK CLKS CLKR 1k
 XBCLK CLK CLKR DVDD 0 sg13g2_buf_1
-VEN ENS 0 {dvdd}
+BEN ENS 0 V = v(DVDD)
 REN ENS ENR 1k
 XBEN EN ENR DVDD 0 sg13g2_buf_1
 
@@ -33,11 +34,13 @@ VIL ELP ELA 0
 RL ELA ELN {rload}
 
 .option method=gear reltol=1e-4
+* refine=10 gives a step and a step limit ten times finer, to show that the peak does not depend on them
+.tran {10n/refine} 45u 0 {50n/refine}
 .save i(VIL) v(DVDD) v(READY) v(xdut.xcore.drive_h)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 45u 0 50n uic
+run
 let iload = i(vil)
 wrdata powerup.dat iload v(dvdd) v(ready) v(xdut.xcore.drive_h)
 .endc

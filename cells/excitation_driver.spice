@@ -29,7 +29,7 @@ XSLAV AVDD VSS SSP SSN LOADN VMID IB_S PD_H PDB_H slave
 XDAC AVDD VSS LOADP T5_H T4_H T3_H T2_H T1_H T0_H
 + T5B_H T4B_H T3B_H T2B_H T1B_H T0B_H CAL_H CALB_H IB_D PD_H PDB_H trim_dac
 XCMP AVDD VSS DUMP DUMN COMP_H IB_C PD_H PDB_H comparator
-XSW AVDD VSS LOADP LOADN ELP ELN DUMP DUMN DRIVE_H DRIVEB_H CAL_H CALB_H load_switch
+XSW AVDD VSS VMID LOADP LOADN ELP ELN DUMP DUMN DRIVE_H DRIVEB_H CAL_H CALB_H load_switch
 
 * wiring between blocks
 XWLP LOADP VSS cparasitic c=60f

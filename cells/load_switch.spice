@@ -1,5 +1,5 @@
 * Load switch: electrode and dummy transmission gates, dummy load
-.subckt load_switch AVDD VSS LOADP LOADN ELP ELN DUMP DUMN DRIVE DRIVEB CAL CALB
+.subckt load_switch AVDD VSS VMID LOADP LOADN ELP ELN DUMP DUMN DRIVE DRIVEB CAL CALB
 
 * S_E, electrodes
 * the NMOS carries the mid-rail signal, and 2 um fingers give it the most conductance per fF
@@ -15,10 +15,26 @@ XM6 LOADP CALB DUMP AVDD sg13_hv_pmos w=4u l=0.5u ng=1
 XM7 LOADN CAL DUMN VSS sg13_hv_nmos w=4u l=0.6u ng=2
 XM8 LOADN CALB DUMN AVDD sg13_hv_pmos w=4u l=0.5u ng=1
 
-* dummy parked at VSS while CAL is low
-* A floating dummy leaves the comparator inputs and the operating point undefined.
-XM9 DUMP CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
-XM10 DUMN CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
+* parking while CAL is low
+* A floating dummy leaves the comparator inputs and the operating point undefined. In power-down the
+* dummy and both load nodes are held at VMID, so S_D closing on the first edge after release moves
+* neither LOADP nor LOADN and no step couples through the open S_E into the electrodes. In drive the
+* dummy goes to VSS instead, where the comparator's output is defined.
+XM9 DUMP DRIVEB dmp VSS sg13_hv_nmos w=1u l=0.6u
+XM10 dmp CALB VMID VSS sg13_hv_nmos w=1u l=0.6u
+XM11 DUMN DRIVEB dmn VSS sg13_hv_nmos w=1u l=0.6u
+XM12 dmn CALB VMID VSS sg13_hv_nmos w=1u l=0.6u
+XM13 DUMP DRIVE dsp VSS sg13_hv_nmos w=1u l=0.6u
+XM14 dsp CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
+XM15 DUMN DRIVE dsn VSS sg13_hv_nmos w=1u l=0.6u
+XM16 dsn CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
+
+* load nodes at VMID in power-down
+* the master and slave leave them floating while PD is high
+XM17 LOADP DRIVEB lmp VSS sg13_hv_nmos w=1u l=0.6u
+XM18 lmp CALB VMID VSS sg13_hv_nmos w=1u l=0.6u
+XM19 LOADN DRIVEB lmn VSS sg13_hv_nmos w=1u l=0.6u
+XM20 lmn CALB VMID VSS sg13_hv_nmos w=1u l=0.6u
 
 * dummy load
 XR1 DUMP DUMN VSS rhigh w=1u l=13.4u                         $ 20 kohm at res_typ
