@@ -22,7 +22,9 @@ XM8 OUT stage2 AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1
 
 * power-down
 * the bias cell stops sourcing into IBN while PD is high, so the clamp never fights it
+* XMP2 pulls x low, so XM5 holds stage2 at AVDD and OUT low. A switch on stage2 itself left the node
+* floating at release, and it rose 0.3 V above AVDD until the bias came up. The clamp is a PMOS, so
+* x rests a threshold above VSS and the release edge kicks it up, never below VSS.
 XMP1 IBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1          $ full-swing gate, holds a leakage node
-XMP2 x PDB AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1         $ turns the second stage off
-XMP3 stage2 PDB AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1    $ OUT low while powered down
+XMP2 x PDB VSS AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 .ends

@@ -1,6 +1,7 @@
-"""Figures of the excitation driver benches, computed from ngspice wrdata files."""
+"""Figures of the excitation driver benches, computed from ngspice output files."""
 
 import math
+import os
 
 import numpy as np
 
@@ -160,3 +161,196 @@ def code_at(time, bits, level, at):
     for bit in bits:
         code = 2 * code + int(_value_at(time, bit, at) > level)
     return code
+
+
+# device stress
+
+def read_raw(path):
+    """Vectors of a real binary ngspice raw file, by lower-case name, node voltages without v()."""
+    try:
+        with open(path, "rb") as handle:
+            content = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = content[:marker].decode("ascii", "replace").splitlines()
+
+    fields, names = {}, []
+    for number, line in enumerate(header):
+        if line.startswith("\t"):
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise MeasureError(f"{path}: bad variable line {line.strip()!r}")
+            name = parts[1].lower()
+            if name.startswith("v(") and name.endswith(")"):
+                name = name[2:-1]
+            names.append(name)
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: no variable or point count in the header") from error
+    if "complex" in fields.get("flags", "") or count != len(names) or count < 2:
+        raise MeasureError(f"{path}: expected {count} real variables, found {len(names)}")
+
+    start = marker + len("Binary:\n")
+    if len(content) - start != 8 * count * points or points < 2:
+        raise MeasureError(f"{path}: {len(content) - start} bytes for {points} points of {count} variables")
+    data = np.frombuffer(content, dtype="<f8", offset=start)
+    table = data.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+MOS_MODELS = {"sg13_hv_nmos": "n", "sg13_lv_nmos": "n", "sg13_hv_pmos": "p", "sg13_lv_pmos": "p"}
+
+
+def _spice_lines(path, seen=()):
+    """Statements of a deck and its includes, in lower case, without comments or control blocks.
+
+    Includes by absolute path are the kit's model libraries and are not read."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    statements, control = [], False
+    for number, line in enumerate(text.splitlines()):
+        line = line.split("$ ")[0].split(";")[0].rstrip()
+        stripped = line.strip().lower()
+        if number == 0 and not seen:
+            continue  # title line
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith(".control"):
+            control = True
+        elif stripped.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif stripped.startswith("+"):
+            if not statements:
+                raise MeasureError(f"{path}:{number + 1}: continuation without a statement")
+            statements[-1] += " " + stripped[1:]
+        elif stripped.startswith(".include"):
+            parts = line.split(None, 1)
+            if len(parts) < 2:
+                raise MeasureError(f"{path}:{number + 1}: .include without a file")
+            name = parts[1].strip().strip("'\"")
+            if os.path.isabs(name):
+                continue
+            include = os.path.join(os.path.dirname(path), name)
+            if include in seen:
+                raise MeasureError(f"{path}: {name} includes itself")
+            statements += _spice_lines(include, seen + (path, include))
+        else:
+            statements.append(stripped)
+    return statements
+
+
+def mos_devices(path):
+    """Every MOS of a flattened deck: name -> (kind, drain, gate, source, body), ground as 0."""
+    subcircuits, top, globals_ = {}, [], {"0", "gnd"}
+    current = None
+    for line in _spice_lines(path):
+        tokens = line.replace(" = ", "=").split()
+        if tokens[0] == ".subckt":
+            if current is not None or len(tokens) < 2:
+                raise MeasureError(f"{path}: nested or nameless .subckt: {line}")
+            ports = []
+            for token in tokens[2:]:
+                if "=" in token or token == "params:":
+                    break
+                ports.append(token)
+            current = (tokens[1], ports, [])
+        elif tokens[0] == ".ends":
+            if current is None:
+                raise MeasureError(f"{path}: .ends without .subckt")
+            subcircuits[current[0]] = current[1:]
+            current = None
+        elif tokens[0] == ".global":
+            globals_.update(tokens[1:])
+        elif tokens[0][0] in "xm":
+            (top if current is None else current[2]).append(tokens)
+    if current is not None:
+        raise MeasureError(f"{path}: .subckt {current[0]} has no .ends")
+
+    devices = {}
+
+    def expand(instances, prefix, nodes, depth):
+        if depth > 20:
+            raise MeasureError(f"{path}: subcircuits nest too deep at {prefix}")
+
+        def node(name):
+            if name in nodes:
+                return nodes[name]
+            if name in globals_:
+                return "0" if name == "gnd" else name
+            return prefix + name
+
+        for tokens in instances:
+            terminals = [t for t in tokens[1:] if "=" not in t and t != "params:"]
+            if len(terminals) < 2:
+                raise MeasureError(f"{path}: instance without nodes: {' '.join(tokens)}")
+            name = prefix + tokens[0]
+            if tokens[0][0] == "m":
+                model, pins = terminals[4] if len(terminals) > 4 else "", terminals[:4]
+            else:
+                model, pins = terminals[-1], terminals[:-1]
+            if model in MOS_MODELS:
+                if len(pins) != 4:
+                    raise MeasureError(f"{path}: {name} has {len(pins)} terminals, not 4")
+                devices[name] = (MOS_MODELS[model],) + tuple(node(pin) for pin in pins)
+            elif tokens[0][0] == "x" and model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(pins):
+                    raise MeasureError(f"{path}: {name} gives {model} {len(pins)} nodes for {len(ports)} ports")
+                inner = {port: node(pin) for port, pin in zip(ports, pins)}
+                expand(body, name + ".", inner, depth + 1)
+
+    expand(top, "", {}, 0)
+    if not devices:
+        raise MeasureError(f"{path}: no MOS devices")
+    return devices
+
+
+def device_stress(devices, vectors, windows=()):
+    """Largest |VGS| and |VDS| of every MOS, over the run and inside the windows.
+
+    The source is the channel terminal nearer the body's rail (the lower one of an NMOS), since
+    drain and source swap with the voltages in these symmetric devices."""
+    time = vectors.get("time")
+    if time is None:
+        raise MeasureError("no time vector")
+    inside = np.zeros(time.size, dtype=bool)
+    for begin, end in windows:
+        if begin < time[0] or end > time[-1] * (1 + 1e-9):
+            raise MeasureError(f"window {begin:g} to {end:g} s lies outside the run")
+        inside |= (time >= begin) & (time <= end)
+    if windows and not inside.any():
+        raise MeasureError("no samples inside the windows")
+
+    def voltage(node, device):
+        if node == "0":
+            return np.zeros(time.size)
+        if node not in vectors:
+            raise MeasureError(f"no voltage of node {node} for {device}")
+        return vectors[node]
+
+    rows = []
+    for name, (kind, drain, gate, source, _) in devices.items():
+        vd, vg, vs = (voltage(node, name) for node in (drain, gate, source))
+        channel = np.minimum(vd, vs) if kind == "n" else np.maximum(vd, vs)
+        vgs, vds = np.abs(vg - channel), np.abs(vd - vs)
+        k, j = int(np.argmax(vgs)), int(np.argmax(vds))
+        rows.append({
+            "device": name, "kind": kind,
+            "vgs": float(vgs[k]), "vgs_time": float(time[k]),
+            "vds": float(vds[j]), "vds_time": float(time[j]),
+            "vgs_steady": float(np.max(vgs[inside])) if windows else float("nan"),
+        })
+    return rows

@@ -124,7 +124,38 @@ def powerup(folder):
     }
 
 
-BENCHES = {"ac": ac, "zout": zout, "thd": thd, "loop": loop, "system": system, "powerup": powerup}
+# stress run: settled calibration before the search, and the last drive period
+STRESS_STEADY = [(24e-6, 28e-6), (80e-6, 90e-6)]
+VGS_RATING = 3.3
+
+
+def stress(folder):
+    vectors = measure.read_raw(os.path.join(folder, "stress.raw"))
+    devices = measure.mos_devices(os.path.join(folder, "run.sp"))
+    rows = measure.device_stress(devices, vectors, STRESS_STEADY)
+    rows.sort(key=lambda row: (-row["vgs"], row["device"]))
+
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    with open(os.path.join(folder, "stress.txt"), "w") as table:
+        table.write(f"Stress bench at {corner}, written by scripts/post.py stress. The steady column covers"
+                    f" {STRESS_STEADY[0][0] * 1e6:g} to {STRESS_STEADY[0][1] * 1e6:g} us and"
+                    f" {STRESS_STEADY[1][0] * 1e6:g} to {STRESS_STEADY[1][1] * 1e6:g} us.\n")
+        table.write(f"{'device':<32} type  |VGS| max V   at us  |VDS| max V   at us  |VGS| steady V\n")
+        for row in rows:
+            table.write(f"{row['device']:<32} {row['kind']}mos  {row['vgs']:11.3f} {1e6 * row['vgs_time']:7.2f}"
+                        f"  {row['vds']:11.3f} {1e6 * row['vds_time']:7.2f}  {row['vgs_steady']:14.3f}\n")
+
+    worst_gate = rows[0]
+    worst_drain = max(rows, key=lambda row: row["vds"])
+    print(f"largest |VGS| on {worst_gate['device']}, largest |VDS| on {worst_drain['device']}", file=sys.stderr)
+    return {
+        "vgs_max_v": worst_gate["vgs"],
+        "vds_max_v": worst_drain["vds"],
+        "vgs_over_steady": sum(row["vgs_steady"] > VGS_RATING for row in rows),
+    }
+
+
+BENCHES = {"ac": ac, "zout": zout, "thd": thd, "loop": loop, "system": system, "powerup": powerup, "stress": stress}
 
 
 def main(argv):
