@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Findings DR1 to DR10
 come from that review. Findings R1 and R2 come from a second reading of the plan and the
-specification, in which nothing was simulated. Each row gives the failing case, its severity, the
+specification, in which nothing was simulated. The C findings come from simulations of the first
+cut on the schematic, without mismatch. Each row gives the failing case, its severity, the
 fix (or the reason for none), the test or run that covers it and its state in this first cut. Every
 figure is from the schematic.
 
@@ -70,7 +71,14 @@ figure is from the schematic.
        specification.
      - low
      - Full-swing gates at 0.6 um (NMOS) and 0.5 um (PMOS).
-     - The ff_cold run that prints the largest VGS is not made yet. It is in the pending list.
+     - The stress bench of the review configuration prints the largest \|VGS\| and \|VDS\| of every
+       device from power-up through calibration into drive,
+       ``signoff sim runs/review.toml stress --corner ff_cold --out build/stress_ff_cold``
+       (schematic). Its table is kept in ``doc/stress_ff_cold.txt``. At 3.6 V, 78 devices hold the
+       full supply across the gate in calibration or drive, and 152 do at some time of the run, so
+       the datasheet must state 3.6 V of steady gate voltage as a reliability limit. The largest
+       \|VGS\| and \|VDS\|, 3.87 V, are 0.6 ns dips of a level_up latch node 0.27 V below VSS at
+       each switching edge (see C4).
    * - DR9
      - The phase budget allowed 5 pF at the output nodes, while the 500 kHz stretch row needs about
        3 pF.
@@ -97,3 +105,32 @@ figure is from the schematic.
      - The loop bench injects in series with both sense pins at once: equal halves for the slave,
        read as a mean, and opposite halves for the master, read as a difference.
      - The loop bench, rows stability_master and stability_slave.
+   * - C3
+     - The powerup figure depended on the time step. Its 0.93 uA at ff_cold was a 0.1 ns spike on
+       the first clock edge after READY, when S_D closed and pulled LOADP from 1.43 V to 0.32 V
+       onto the dummy capacitor parked at VSS, and the step coupled through the open S_E. With a
+       1 ns step the bench read 1.42 to 1.57 uA, over the 1 uA row. The deck also started with uic
+       while VCM was at 1.8 V and AVDD at 0.
+     - high
+     - The dummy and both load nodes are parked at VMID in power-down, and the dummy goes to VSS
+       only in drive. The powerup deck starts from a real ramp without uic, and its refine
+       parameter divides the time step and the step limit.
+     - ``signoff sim signoff/excitationdriver.toml powerup --corner CORNER``, and the same with
+       ``--at refine=10`` (schematic). Peak electrode current at the bench's step and at the finer
+       one: tt 0.0132 and 0.0132 uA, ss_cold 0.0113 and 0.0113 uA, ss_hot 0.0076 and 0.0076 uA,
+       ff_cold 0.0211 and 0.0211 uA, against 0.93 uA before. Met.
+   * - C4
+     - At ff_cold (3.6 V) 67 devices held about 3.6 V across the gate in steady state, against the
+       3.3 V VGS maximum of the kit's process specification. The comparator's power-down switch on
+       stage 2 left that node floating at release, and it rose 0.29 V above AVDD for 173 ns, which
+       put 3.89 V on the gate of XM7.
+     - medium
+     - The switch on stage 2 is removed, and the clamp on x pulls it towards VSS, so XM5 holds
+       stage 2 at AVDD through the release. The stress bench prints the largest \|VGS\| and \|VDS\|
+       of every device (DR8).
+     - The stress deck of the DR8 run cut at 20 us, run in ngspice with the earlier comparator and
+       with this one (ff_cold, schematic): stage 2 peaks 289 mV above AVDD for 173 ns before and
+       8.6 mV above it after, and XM7's largest \|VGS\| is now 3.61 V. Met for the comparator. The
+       DR8 run (command there) finds 78 devices at 3.6 V of steady gate voltage, a limit for the
+       datasheet. Open: the level_up latch node dips 0.27 V below VSS for 0.6 ns at each edge,
+       which puts up to 3.87 V on the gates of XM8, XM14 and XM16 and across XM13.

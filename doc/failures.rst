@@ -39,14 +39,15 @@ the comparator inputs undefined. The bench reference current drove IBIAS far abo
 Newton steps, where the kit models return NaN. And the VMID divider's 3.7 us time constant was
 longer than ngspice's transient fallback.
 
-Fixes: the dummy is parked at VSS by two small switches while CAL is low. The bench reference is a
-PMOS mirror fed by a current that rises with AVDD and gives way near 0 V. The VMID divider draws
-4.4 uA, for a 0.75 us time constant. The decks ask for the transient fallback over 30 us with 10 ns
-steps, which found the operating point at all four corners. With 20 ns to 100 ns steps it stopped
-with "timestep too small" at some corners. Gmin and source stepping still fail on the whole driver,
-so its operating point comes from the transient fallback. The thd bench starts its transient from
-the same operating point rather than from a supply ramp, which had stalled on the bench reference
-at low AVDD.
+Fixes: the dummy is parked by small switches while CAL is low, first at VSS and now as described
+under "Dummy parked at VSS kicked the electrodes". The bench reference is a PMOS mirror fed by a
+current that rises with AVDD and gives way near 0 V. The VMID divider draws 4.4 uA, for a 0.75 us
+time constant. The decks ask for the transient fallback over 30 us with 10 ns steps, which found
+the operating point at all four corners. With 20 ns to 100 ns steps it stopped with "timestep too
+small" at some corners. Gmin and source stepping still fail on the whole driver, so its operating
+point comes from the transient fallback. The thd bench starts its transient from the same
+operating point rather than from a supply ramp, which had stalled on the bench reference at low
+AVDD.
 
 System bench over its CPU budget
 --------------------------------
@@ -76,3 +77,29 @@ Trim DAC output capacitance
 The first DAC tied its PMOS cascode gate into the reference diode. The cascodes' gate-drain charge
 was then mirrored 16 times and looked like 0.3 pF at LOADP. The cascode gate now has its own
 1.25 uA branch, and LOADP sees 40 to 80 fF from the DAC.
+
+Dummy parked at VSS kicked the electrodes
+-----------------------------------------
+
+The powerup bench first read 0.93 uA at ff_cold, and 1.42 to 1.57 uA once the time step was cut to
+1 ns. The peak was a 0.1 ns spike on the first clock edge after READY. S_D closed and pulled LOADP
+from 1.43 V to 0.32 V onto the dummy capacitor, which was parked at VSS, and the step coupled
+through the open S_E into the electrodes. The deck also started with uic while VCM was at 1.8 V and
+AVDD at 0, so its first microseconds were not a real power-up.
+
+Fix: in power-down the dummy and both load nodes are held at VMID through series switches, so
+closing S_D moves neither load node. The dummy goes to VSS only in drive, where the comparator's
+output must still be defined. The powerup deck ramps from zero supply without uic, and its refine
+parameter divides the time step and the step limit, so the figure can be checked at two steps.
+
+Comparator stage 2 above AVDD at release
+----------------------------------------
+
+At ff_cold the comparator's stage 2 rose 0.29 V above AVDD for 173 ns when PD was released, which
+put 3.89 V across the gate of XM7 in the output inverter. The power-down switch sat on stage 2
+itself, so the node was left floating at release until the bias came up.
+
+Fix: the switch on stage 2 is removed and the clamp on x pulls it towards VSS instead, so XM5 holds
+stage 2 at AVDD through the release. The clamp is a PMOS, which leaves x a threshold above VSS and
+kicks it upwards at release. An NMOS clamp would kick x below VSS as its gate falls. Stage 2 now
+peaks 8.6 mV above AVDD.
