@@ -2,7 +2,7 @@
 .subckt comparator AVDD VSS INP INN OUT IBN PD PDB
 
 * bias mirror
-XMB IBN IBN VSS VSS sg13_hv_nmos w=16u l=2u ng=4           $ 10 uA diode, VDSsat 0.15 V
+XMB IBN IBN VSS VSS sg13_hv_nmos w=16u l=2u ng=4           $ 10 uA diode, VDSsat 0.18 V
 XMT tail IBN VSS VSS sg13_hv_nmos w=16u l=2u ng=4          $ 10 uA tail, in saturation down to CM 0.96 V at ss_cold
 
 * input pair and mirror load
@@ -13,8 +13,8 @@ XM3 mir mir AVDD AVDD sg13_hv_pmos w=6u l=6u ng=1          $ gm/ID 3, so the loa
 XM4 x mir AVDD AVDD sg13_hv_pmos w=6u l=6u ng=1
 
 * second stage
-XM5 stage2 x AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1         $ twice the load W/L for 10 uA, light on x
-XM6 stage2 IBN VSS VSS sg13_hv_nmos w=16u l=2u ng=4         $ 10 uA sink
+XM5 stage2 x AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1         $ twice the load W/L, light on x
+XM6 stage2 IBN VSS VSS sg13_hv_nmos w=16u l=2u ng=4         $ 11 uA sink
 
 * output inverter
 XM7 OUT stage2 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1       $ full-swing gate, drives level_down only

@@ -18,7 +18,7 @@ XM9 dvdd_low dvdd_ok AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 * release delay
 * an RC, not a current source, so the delay does not move with AVDD
 XM10 charge dvdd_low AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1   $ switch only
-XR1 charge timer VSS rhigh w=0.5u l=680u                       $ 2 Mohm at res_typ, folded in layout
+XR1 charge timer VSS rhigh w=0.5u l=680u                       $ 2.2 Mohm at res_typ, folded in layout
 XM11 timer dvdd_low VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      $ empties the timer within a dip
 XC1 timer VSS cap_cmim w=50u l=50u                             $ 3.8 pF, 3.3 to 7.3 us over the corners
 

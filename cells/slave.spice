@@ -13,11 +13,11 @@ XPTA1 SA1 PB AVDD AVDD sg13_hv_pmos w=12u l=2u      $ 15 uA split tails
 XPTA2 SA2 PB AVDD AVDD sg13_hv_pmos w=12u l=2u
 XPTB1 SB1 PB AVDD AVDD sg13_hv_pmos w=12u l=2u
 XPTB2 SB2 PB AVDD AVDD sg13_hv_pmos w=12u l=2u
-XPA1 P SNSP SA1 SA1 sg13_hv_pmos w=60u l=1u ng=4     $ weak inversion, n-well on source
+XPA1 P SNSP SA1 SA1 sg13_hv_pmos w=60u l=1u ng=4     $ gm/ID 12, n-well on source
 XPA2 A VMID SA2 SA2 sg13_hv_pmos w=60u l=1u ng=4
 XPB1 P SNSN SB1 SB1 sg13_hv_pmos w=60u l=1u ng=4
 XPB2 A VMID SB2 SB2 sg13_hv_pmos w=60u l=1u ng=4
-XRA SA1 SA2 VSS rhigh w=1u l=40u                    $ 57 kohm, +-0.3 V stays under 35 % of the tail
+XRA SA1 SA2 VSS rhigh w=1u l=40u                    $ 59 kohm, +-0.3 V stays under 35 % of the tail
 XRB SB1 SB2 VSS rhigh w=1u l=40u
 
 * mirror load
@@ -28,12 +28,12 @@ XNQ A P VSS VSS sg13_hv_nmos w=12u l=1u
 * class-A output
 * 350 uA covers the 250 uA peak signal current
 XPO LOADN PB AVDD AVDD sg13_hv_pmos w=280u l=2u ng=14    $ 35 units
-XNO LOADN A VSS VSS sg13_hv_nmos w=140u l=1u ng=14       $ gm/ID about 10
+XNO LOADN A VSS VSS sg13_hv_nmos w=140u l=1u ng=14       $ gm/ID 8
 XWN LOADN VSS cparasitic c=50f
 
 * Miller compensation
 XCC CZ LOADN cap_cmim w=26u l=26u                   $ 1 pF
-XRZ A CZ VSS rppd w=1u l=4u                         $ 1 kohm, zero near gm of the output device
+XRZ A CZ VSS rppd w=1u l=4u                         $ 1.1 kohm, three times 1/gm of XNO, zero in the left half-plane
 
 * power-down
 XSA A PD VSS VSS sg13_hv_nmos w=2u l=0.6u

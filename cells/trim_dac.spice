@@ -5,7 +5,7 @@
 * IBN is also the NMOS cascode gate. It sits IR above NB, which leaves about 0.35 V across every NMOS mirror.
 XR1 IBN NB VSS rppd w=0.5u l=87u                       $ 45 kohm, 0.45 V at 10 uA
 XMND NB IBN ND VSS sg13_hv_nmos w=10u l=2u ng=2        $ cascode, gm/ID 9
-XMNDS ND NB VSS VSS sg13_hv_nmos w=20u l=4u ng=4       $ gm/ID 9, every NMOS mirror has 2 um of width per uA
+XMNDS ND NB VSS VSS sg13_hv_nmos w=20u l=4u ng=4       $ gm/ID 8, every NMOS mirror has 2 um of width per uA
 
 * PMOS reference, 4 units at 2.5 uA
 XMNP PB IBN NP VSS sg13_hv_nmos w=2.5u l=2u
@@ -39,7 +39,7 @@ XMP0C PC0 PCAS PS0 AVDD sg13_hv_pmos w=2u l=1u
 * steering, OUT while Tk is high
 * The switches are kept small to hold OUT near 0.1 pF. At low OUT they may saturate,
 * and the cascode below still sets the current.
-XMS5 OUT T5B PC5 AVDD sg13_hv_pmos w=4u l=0.5u         $ at most 0.2 V drop at 20 uA
+XMS5 OUT T5B PC5 AVDD sg13_hv_pmos w=4u l=0.5u         $ drops 0.26 V at 20 uA
 XMS5B VSS T5 PC5 AVDD sg13_hv_pmos w=4u l=0.5u
 XMS4 OUT T4B PC4 AVDD sg13_hv_pmos w=2u l=0.5u
 XMS4B VSS T4 PC4 AVDD sg13_hv_pmos w=2u l=0.5u

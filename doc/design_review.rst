@@ -134,3 +134,20 @@ figure is from the schematic.
        DR8 run (command there) finds 78 devices at 3.6 V of steady gate voltage, a limit for the
        datasheet. Open: the level_up latch node dips 0.27 V below VSS for 0.6 ns at each edge,
        which puts up to 3.87 V on the gates of XM8, XM14 and XM16 and across XM13.
+   * - C6
+     - Several sizing comments in the cells disagreed with the tt operating point. The slave's XNO
+       runs at gm/ID 8.2 (the comment said about 10), and the trim DAC's XMS5 drops 0.26 V at
+       20 uA (the comment said at most 0.2 V).
+     - low
+     - The comments of slave, bias, trim_dac, comparator and por now give the operating point. No
+       device size was changed.
+     - The tt operating point of the ac bench's deck, in drive at code 32 from
+       ``signoff sim signoff/excitationdriver.toml ac --corner tt --schematic --at rload=1000 --out build/op_tt``
+       and in calibration from the same with ``--at cal=1``, each rerun in ngspice with optran
+       and op (schematic), and each resistor on its own at tt. Changed: XNO and XMN1 and XMNDS
+       at gm/ID 8, XMS5 0.26 V, the slave's input pairs at gm/ID 12 (moderate, not weak
+       inversion), XRA 59 kohm, XRZ 1.1 kohm, 0.35 V across the bias mirror PMOS, the VMID
+       divider at 450 kohm and 4.2 uA with 0.77 us, the comparator's XMB at a VDSsat of 0.18 V
+       and XM6 at 11 uA, and the monitor's timer resistor at 2.2 Mohm. Figures that an operating
+       point cannot show (other corners, edge times, the switches' on-resistance, the level
+       shifters' drive ratios) were not checked. Met.

@@ -41,7 +41,7 @@ longer than ngspice's transient fallback.
 
 Fixes: the dummy is parked by small switches while CAL is low, first at VSS and now as described
 under "Dummy parked at VSS kicked the electrodes". The bench reference is a PMOS mirror fed by a
-current that rises with AVDD and gives way near 0 V. The VMID divider draws 4.4 uA, for a 0.75 us
+current that rises with AVDD and gives way near 0 V. The VMID divider draws 4.2 uA, for a 0.77 us
 time constant. The decks ask for the transient fallback over 30 us with 10 ns steps, which found
 the operating point at all four corners. With 20 ns to 100 ns steps it stopped with "timestep too
 small" at some corners. Gmin and source stepping still fail on the whole driver, so its operating

@@ -68,7 +68,7 @@ Rows that are not met or not built yet are listed in `signoff/pending`, which CI
 |---|---|---|
 | `master` | DDTA, output transconductor, NMOS sink and Rs, sense pins SENSE_HI and SENSE_LO | 984 uA |
 | `slave` | Miller two-stage amplifier with a differential-difference input | 434 uA |
-| `bias` | Mirrors the 10 uA IBIAS to each block, gated by PD. VMID at 0.42 AVDD, on in power-down | 51 uA, and 4.4 uA in the VMID divider |
+| `bias` | Mirrors the 10 uA IBIAS to each block, gated by PD. VMID at 0.42 AVDD, on in power-down | 51 uA, and 4.2 uA in the VMID divider |
 | `trim_dac` | 6-bit offset-binary current DAC, 0.625 uA a step, with the half-unit centring sink | 43.6 uA |
 | `comparator` | Two-stage open-loop comparator across the dummy | 31 uA |
 | `load_switch` | S_E, S_D, the 20 kohm rhigh dummy and its 10 pF C_D | leakage |
