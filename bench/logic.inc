@@ -1,13 +1,21 @@
-* Calibration logic between bridges, its outputs through kit buffers on DVDD
-* The deck defines the d_cosim model named logic.
-AIN [CLK EN READY COMP] [dclk den dready dcomp] bridge_in
+* Calibration logic between bridges, behind kit buffers on DVDD
+* The deck defines the d_cosim model named logic and drives CLKR and ENR through its own source resistance.
+
+* input buffers
+* clock and enable get the edges of a kit gate, and COMP and READY its load
+XBCLK CLK CLKR DVDD 0 sg13g2_buf_1
+XBEN EN ENR DVDD 0 sg13g2_buf_1
+XBRDY LREADY READY DVDD 0 sg13g2_buf_1
+XBCMP LCOMP COMP DVDD 0 sg13g2_buf_1
+
+AIN [CLK EN LREADY LCOMP] [dclk den dready dcomp] bridge_in
 .model bridge_in adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd} rise_delay=100p fall_delay=100p
 * trim5 and pd come inverted from the model, so the operating point already sees the reset state
 ALOGIC [dclk den dready dcomp] [~dt5 dt4 dt3 dt2 dt1 dt0 dcal ddrive ~dpd ddone] logic
 AOUT [dt5 dt4 dt3 dt2 dt1 dt0 dcal ddrive dpd ddone] [LT5 LT4 LT3 LT2 LT1 LT0 LCAL LDRV LPD LDONE] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} input_load=1f t_rise=200p t_fall=200p
 
-* kit buffers on DVDD
+* output buffers
 XBT5 TRIM5 LT5 DVDD 0 sg13g2_buf_1
 XBT4 TRIM4 LT4 DVDD 0 sg13g2_buf_1
 XBT3 TRIM3 LT3 DVDD 0 sg13g2_buf_1

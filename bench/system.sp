@@ -17,22 +17,24 @@ BSIGN VCM SIGN V = {voff/2} + {vpk/2} * sin(2*pi*{fsig}*(time-{tsig})) * (time >
 RSIGP SIGP VINP 50
 RSIGN SIGN VINN 50
 
-* clock and enable, 1 kohm sources with 5 ns edges
+* clock and enable, 1 kohm sources with 5 ns edges into the logic's input gates
 * en rises half-way between clock edges
 VCLK CLKS 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
-RCLK CLKS CLK 1k
+RCLK CLKS CLKR 1k
 VEN ENS 0 pwl(0 0 12u 0 12.005u {dvdd})
-REN ENS EN 1k
+REN ENS ENR 1k
 
 * calibration logic
 .model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=500p
 .include bench/logic.inc
 
-* driver, electrode pads and load
+* driver, electrode pads, the body's leakage and the load
 XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + CAL DRIVE PD COMP READY excitation_driver
 CPADP ELP 0 0.5p
 CPADN ELN 0 0.5p
+RBODYP ELP VCM 100Meg
+RBODYN ELN VCM 100Meg
 VIL ELP ELA 0
 RL ELA ELN {rload}
 

@@ -134,6 +134,25 @@ figure is from the schematic.
        DR8 run (command there) finds 78 devices at 3.6 V of steady gate voltage, a limit for the
        datasheet. Open: the level_up latch node dips 0.27 V below VSS for 0.6 ns at each edge,
        which puts up to 3.87 V on the gates of XM8, XM14 and XM16 and across XM13.
+   * - C5
+     - In the system bench the clock and enable reached the logic through 1 kohm into unloaded
+       bridges, COMP and READY had no load, and the electrodes had no DC path before S_E closed.
+       At tt the load took 0.55 pC (87.5 uA peak) when S_E closed and 0.48 pC (133 uA peak) at the
+       handover.
+     - low
+     - Clock and enable pass kit buffers on DVDD, COMP and READY each drive one, and the
+       electrodes have the 100 Mohm body path to VCM of the other decks. The bench prints
+       q_connect_pc and q_handover_pc, the charge into the load over the cycle after S_E closes and
+       after S_D opens, less the trimmed DC current.
+     - ``signoff sim signoff/excitationdriver.toml system --corner tt --samples 0``, then the same
+       at ss_cold, ss_hot and ff_cold (schematic, no mismatch). q_connect_pc and q_handover_pc:
+       tt -0.084 and -0.336 pC, ss_cold -0.161 and -0.330 pC, ss_hot -0.150 and -0.309 pC,
+       ff_cold -0.008 and -0.374 pC. Every system row holds at its corners: 53.5 calibration
+       cycles, 1.58 mA at tt, 500.4 uA peak-to-peak at tt and 449.3 to 559.3 uA over the four
+       corners, and 0.02 to 0.09 uA of DC current without mismatch. The dc_current row, which needs
+       mismatch samples, was not run. Met, but the clock and enable buffers double the bench's time
+       points (16,400 at tt against 7,700 without them), and the run took 320 to 675 s of one core
+       on a loaded machine, far over its 90 s budget. This is open in the pending list.
    * - C6
      - Several sizing comments in the cells disagreed with the tt operating point. The slave's XNO
        runs at gm/ID 8.2 (the comment said about 10), and the trim DAC's XMS5 drops 0.26 V at

@@ -103,3 +103,17 @@ Fix: the switch on stage 2 is removed and the clamp on x pulls it towards VSS in
 stage 2 at AVDD through the release. The clamp is a PMOS, which leaves x a threshold above VSS and
 kicks it upwards at release. An NMOS clamp would kick x below VSS as its gate falls. Stage 2 now
 peaks 8.6 mV above AVDD.
+
+Electrodes floated in the system bench
+--------------------------------------
+
+The system bench gave the electrodes no DC path before S_E closed, so they floated near 0 V while
+the load nodes sat at VMID, and at tt the load took 0.55 pC (87.5 uA peak) when S_E closed and
+0.48 pC (133 uA peak) at the handover. The bench also fed clock and enable through 1 kohm straight
+into the logic's bridges, and left COMP and READY unloaded.
+
+Fix: the electrodes have the body path of the other decks, 100 Mohm from each to VCM. Clock and
+enable pass kit buffers (sg13g2_buf_1) on DVDD as in the powerup bench, and COMP and READY each
+drive one. The bench prints the charge into the load over the clock cycle after S_E closes
+(q_connect_pc) and after S_D opens (q_handover_pc), less the trimmed DC current. At tt they are now
+-0.08 pC and -0.34 pC, counted positive from ELP through the load to ELN.

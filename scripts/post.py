@@ -15,6 +15,7 @@ F_DRIVE = 100e3
 CLOCK_PERIOD = 1e-6
 
 # system bench: the sine starts at 68 us, and the last three of its four periods are measured
+SINE_START = 68e-6
 DRIVE_START = 78e-6
 DRIVE_PERIODS = 3
 
@@ -85,7 +86,7 @@ def system(folder):
     enable = measure.first_crossing(time, data["v(en)"], level)
     done = measure.first_crossing(time, data["v(done)"], level, after=enable)
     edge = [enable]
-    while len(edge) <= 54:
+    while len(edge) <= 56:
         edge.append(measure.first_crossing(time, data["v(clk)"], level, after=edge[-1] + 1e-9))
     dummy = data["vdum"] / data["rdum"]
 
@@ -94,6 +95,18 @@ def system(folder):
         if window.sum() < 2:
             raise measure.MeasureError(f"no samples between {begin:g} and {end:g} s")
         return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
+
+    # charge into the load when S_E closes on edge 54 and S_D opens on edge 55, less the trimmed DC
+    # current, which is read between edge 56 and the start of the sine
+    if edge[56] >= SINE_START:
+        raise measure.MeasureError("edge 56 comes after the sine starts")
+    settled = mean_between(data["iload"], edge[56], SINE_START)
+
+    def charge(begin, end):
+        window = (time >= begin) & (time <= end)
+        if window.sum() < 2:
+            raise measure.MeasureError(f"no samples between {begin:g} and {end:g} s")
+        return float(np.trapezoid(data["iload"][window] - settled, time[window]))
 
     # drive: whole periods at the end of the run
     start = DRIVE_START
@@ -109,6 +122,8 @@ def system(folder):
         "iload_pp_ua": 1e6 * measure.peak_to_peak(current),
         "idd_ma": 1e3 * float(np.mean(supply)),
         "vcm_cal_mv": 1e3 * measure.peak_magnitude(data["vcmerr"][search]),
+        "q_connect_pc": 1e12 * charge(edge[54], edge[55]),
+        "q_handover_pc": 1e12 * charge(edge[55], edge[56]),
     }
 
 

@@ -194,7 +194,7 @@ def test_post_fails_without_its_data(tmp_path):
 
 # whole-bench figures
 
-def system_record(folder, dc_ua, vcm_peak):
+def system_record(folder, dc_ua, vcm_peak, charges=(-0.6e-12, 0.25e-12)):
     time = np.linspace(0, 108e-6, 10801)
     clock = np.where(((time - 0.5e-6) % 1e-6) < 0.5e-6, 1.2, 0.0) * (time >= 0.5e-6)
     enable = np.where(time > 12e-6, 1.2, 0.0)
@@ -203,7 +203,10 @@ def system_record(folder, dc_ua, vcm_peak):
     # dummy: 2 uA untrimmed until edge 22, -0.5 uA at the end of the search
     dummy = np.where(time < 34.5e-6, 2e-6, -0.5e-6)
     rdum = np.full(time.size, 20e3)
-    sine = (time > 68e-6) * (250e-6 * np.sin(2 * np.pi * 100e3 * (time - 68e-6)) + dc_ua * 1e-6)
+    sine = (time > 68e-6) * 250e-6 * np.sin(2 * np.pi * 100e3 * (time - 68e-6)) + (time > 60e-6) * dc_ua * 1e-6
+    # 0.2 us triangles after edge 54 (S_E closes) and edge 55 (S_D opens)
+    for edge_time, charge in zip((65.6e-6, 66.6e-6), charges):
+        sine = sine + charge / 0.1e-6 * np.clip(1 - np.abs(time - edge_time - 0.1e-6) / 0.1e-6, 0, None)
     search = (time > 29e-6) & (time < 60e-6)
     vcm = np.where(search, vcm_peak * np.sin(2 * np.pi * 1e5 * time), 0.0)
     columns = [time, clock, enable, np.zeros(time.size), done] + [np.full(time.size, bit) for bit in code]
@@ -224,6 +227,16 @@ def test_system_figures(tmp_path):
     assert figures["iload_pp_ua"] == pytest.approx(500.0, rel=1e-3)
     assert figures["idd_ma"] == pytest.approx(1.5, rel=1e-6)
     assert figures["vcm_cal_mv"] == pytest.approx(17.0, rel=0.01)
+    assert figures["q_connect_pc"] == pytest.approx(-0.6, abs=0.005)
+    assert figures["q_handover_pc"] == pytest.approx(0.25, abs=0.005)
+
+
+@pytest.mark.parametrize("connect, handover", [(0.3, -0.12), (-0.12, 0.3)])
+def test_system_charges_stay_with_their_edges(tmp_path, connect, handover):
+    system_record(tmp_path, 0.8, 0.01, (connect * 1e-12, handover * 1e-12))
+    figures = post.system(str(tmp_path))
+    assert figures["q_connect_pc"] == pytest.approx(connect, abs=0.005)
+    assert figures["q_handover_pc"] == pytest.approx(handover, abs=0.005)
 
 
 def test_system_fails_when_done_never_rises(tmp_path):
@@ -235,6 +248,20 @@ def test_system_fails_when_done_never_rises(tmp_path):
     rows = [line.split() for line in lines[1:]]
     for row in rows:
         row[column] = "0"
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.system(str(tmp_path))
+
+
+def test_system_fails_when_the_clock_stops_before_the_handover(tmp_path):
+    system_record(tmp_path, 0.5, 0.01)
+    path = tmp_path / "system.dat"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(clk)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if float(row[0]) > 66.8e-6:
+            row[column] = "0"
     path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
     with pytest.raises(measure.MeasureError):
         post.system(str(tmp_path))
