@@ -44,21 +44,21 @@ extracted yet, so no figure here is from a layout.
 | DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.46 uA | ss_hot, sample 8 | system bench |
 | Calibration cycles, enable to done | at most 80 | 53.5 | every corner | system bench |
 | Load current peak-to-peak, typical | 490 to 510 uA | 500.4 uA | tt | system bench |
-| Load current peak-to-peak | 440 to 570 uA | 448.6 uA and 559.3 uA | ss_hot and ff_cold | system bench |
-| AVDD supply current, typical | at most 2.2 mA | 1.55 mA | tt | system bench |
+| Load current peak-to-peak | 440 to 570 uA | 449.3 uA and 559.3 uA | ss_hot and ff_cold | system bench |
+| AVDD supply current, typical | at most 2.2 mA | 1.58 mA | tt | system bench |
 | Flatness, 10 kHz to 500 kHz, 100 ohm and 1 kohm | at most 1 % | 0.031 % | ss_hot, 100 ohm | ac bench |
 | Phase delay at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot | ac bench |
 | Output impedance at 10 kHz | at least 1 Mohm | 22.8 Mohm | ss_hot | zout bench |
 | THD at 100 kHz, 500 uA peak-to-peak, 1 kohm | at most -46 dB | -52.4 dB | ss_hot | thd bench |
 | Master phase margin, drive and calibration | at least 45 deg | 62.1 deg | ff_cold, calibration | loop bench |
 | Slave phase margin, drive and calibration | at least 45 deg | 83.2 deg | ff_cold, drive, 1 kohm | loop bench |
-| Peak electrode current at power-up | at most 1 uA | 0.93 uA | ff_cold | powerup bench |
+| Peak electrode current at power-up | at most 1 uA | 0.021 uA | ff_cold | powerup bench |
 | Output impedance at 500 kHz (stretch) | at least 200 kohm | 470 kohm | ff_cold | zout bench |
 | Load common mode at 100 kHz (stretch) | at most 10 mV | 9.15 mV | ss_cold | thd bench |
 | DC load current before calibration (printed) | none | 10.1 uA | ff_cold, mismatch | system bench |
 
 The trim codes of the 32 mismatch samples span 16 to 47, inside the 0 to 63 range. The system bench
-takes 79 s of one core at tt on an otherwise idle machine and up to 100 s with the machine loaded.
+takes 342 s of one core at tt with the machine loaded, far over its budget (see `signoff/pending`).
 A whole CI run took 21 minutes on 8 cores, 18 of them in the spec check.
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -79,7 +79,7 @@ Rows that are not met or not built yet are listed in `signoff/pending`, which CI
 
 The block currents are from operating-point and transient runs of each block on its own at tt,
 with benches that stay outside the project (the slave's is the master-and-slave bench less the
-master). Their sum, 1.55 mA, agrees with the system bench's figure.
+master). Their sum, 1.55 mA, is within 2 % of the system bench's 1.58 mA.
 
 ## Ports
 
