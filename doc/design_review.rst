@@ -71,7 +71,14 @@ table are from the schematic unless a row names the extracted master.
        specification.
      - low
      - Full-swing gates at 0.6 um (NMOS) and 0.5 um (PMOS).
-     - The ff_cold run that prints the largest VGS is not made yet. It is in the pending list.
+     - The stress bench of the review configuration prints the largest \|VGS\| and \|VDS\| of every
+       device from power-up through calibration into drive,
+       ``signoff sim runs/review.toml stress --corner ff_cold --out build/stress_ff_cold``
+       (schematic). Its table is kept in ``doc/stress_ff_cold.txt``. At 3.6 V, 78 devices hold the
+       full supply across the gate in calibration or drive, and 152 do at some time of the run, so
+       the datasheet must state 3.6 V of steady gate voltage as a reliability limit. The largest
+       \|VGS\| and \|VDS\|, 3.87 V, are 0.6 ns dips of a level_up latch node 0.27 V below VSS at
+       each switching edge (see C4).
    * - DR9
      - The phase budget allowed 5 pF at the output nodes, while the 500 kHz stretch row needs about
        3 pF.
@@ -140,6 +147,67 @@ extraction.
        replica (VCO). The catch device's gate VCL sits 0.74 V below AVDD from a wide diode.
      - Row headroom as in C1, and row catch_off (own, at least 100 mV below threshold):
        390.5 mV at ss_cold to 1011 mV (schematic). Extracted master at tt: 703 mV. Met.
+   * - C3
+     - The powerup figure depended on the time step. Its 0.93 uA at ff_cold was a 0.1 ns spike on
+       the first clock edge after READY, when S_D closed and pulled LOADP from 1.43 V to 0.32 V
+       onto the dummy capacitor parked at VSS, and the step coupled through the open S_E. With a
+       1 ns step the bench read 1.42 to 1.57 uA, over the 1 uA row. The deck also started with uic
+       while VCM was at 1.8 V and AVDD at 0.
+     - The dummy and both load nodes are parked at VMID in power-down, and the dummy goes to VSS
+       only in drive. The powerup deck starts from a real ramp without uic, and its refine
+       parameter divides the time step and the step limit.
+     - ``signoff sim signoff/excitationdriver.toml powerup --corner CORNER``, and the same with
+       ``--at refine=10`` (schematic). Peak electrode current at the bench's step and at the finer
+       one: tt 0.0132 and 0.0132 uA, ss_cold 0.0113 and 0.0113 uA, ss_hot 0.0076 and 0.0076 uA,
+       ff_cold 0.0211 and 0.0211 uA, against 0.93 uA before. Met.
+   * - C4
+     - At ff_cold (3.6 V) 67 devices held about 3.6 V across the gate in steady state, against the
+       3.3 V VGS maximum of the kit's process specification. The comparator's power-down switch on
+       stage 2 left that node floating at release, and it rose 0.29 V above AVDD for 173 ns, which
+       put 3.89 V on the gate of XM7.
+     - The switch on stage 2 is removed, and the clamp on x pulls it towards VSS, so XM5 holds
+       stage 2 at AVDD through the release. The stress bench prints the largest \|VGS\| and \|VDS\|
+       of every device (DR8).
+     - The stress deck of the DR8 run cut at 20 us, run in ngspice with the earlier comparator and
+       with this one (ff_cold, schematic): stage 2 peaks 289 mV above AVDD for 173 ns before and
+       8.6 mV above it after, and XM7's largest \|VGS\| is now 3.61 V. Met for the comparator. The
+       DR8 run (command there) finds 78 devices at 3.6 V of steady gate voltage, a limit for the
+       datasheet. Open: the level_up latch node dips 0.27 V below VSS for 0.6 ns at each edge,
+       which puts up to 3.87 V on the gates of XM8, XM14 and XM16 and across XM13.
+   * - C5
+     - In the system bench the clock and enable reached the logic through 1 kohm into unloaded
+       bridges, COMP and READY had no load, and the electrodes had no DC path before S_E closed.
+       At tt the load took 0.55 pC (87.5 uA peak) when S_E closed and 0.48 pC (133 uA peak) at the
+       handover.
+     - Clock and enable pass kit buffers on DVDD, COMP and READY each drive one, and the
+       electrodes have the 100 Mohm body path to VCM of the other decks. The bench prints
+       q_connect_pc and q_handover_pc, the charge into the load over the cycle after S_E closes and
+       after S_D opens, less the trimmed DC current.
+     - ``signoff sim signoff/excitationdriver.toml system --corner tt --samples 0``, then the same
+       at ss_cold, ss_hot and ff_cold (schematic, no mismatch). q_connect_pc and q_handover_pc:
+       tt -0.084 and -0.336 pC, ss_cold -0.161 and -0.330 pC, ss_hot -0.150 and -0.309 pC,
+       ff_cold -0.008 and -0.374 pC. Every system row holds at its corners: 53.5 calibration
+       cycles, 1.58 mA at tt, 500.4 uA peak-to-peak at tt and 449.3 to 559.3 uA over the four
+       corners, and 0.02 to 0.09 uA of DC current without mismatch. The dc_current row, which needs
+       mismatch samples, was not run. Met, but the clock and enable buffers double the bench's time
+       points (16,400 at tt against 7,700 without them), and the run took 320 to 675 s of one core
+       on a loaded machine, far over its 90 s budget. This is open in the pending list.
+   * - C6
+     - Several sizing comments in the cells disagreed with the tt operating point. The slave's XNO
+       runs at gm/ID 8.2 (the comment said about 10), and the trim DAC's XMS5 drops 0.26 V at
+       20 uA (the comment said at most 0.2 V).
+     - The comments of slave, bias, trim_dac, comparator and por now give the operating point. No
+       device size was changed.
+     - The tt operating point of the ac bench's deck, in drive at code 32 from
+       ``signoff sim signoff/excitationdriver.toml ac --corner tt --schematic --at rload=1000 --out build/op_tt``
+       and in calibration from the same with ``--at cal=1``, each rerun in ngspice with optran
+       and op (schematic), and each resistor on its own at tt. Changed: XNO and XMN1 and XMNDS
+       at gm/ID 8, XMS5 0.26 V, the slave's input pairs at gm/ID 12 (moderate, not weak
+       inversion), XRA 59 kohm, XRZ 1.1 kohm, 0.35 V across the bias mirror PMOS, the VMID
+       divider at 450 kohm and 4.2 uA with 0.77 us, the comparator's XMB at a VDSsat of 0.18 V
+       and XM6 at 11 uA, and the monitor's timer resistor at 2.2 Mohm. Figures that an operating
+       point cannot show (other corners, edge times, the switches' on-resistance, the level
+       shifters' drive ratios) were not checked. Met.
    * - C7
      - Sign-off noted on ac, zout, thd and loop that their operating point came only from
        ngspice's transient fallback, so a node could float or be unsettled.

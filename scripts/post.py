@@ -15,6 +15,7 @@ F_DRIVE = 100e3
 CLOCK_PERIOD = 1e-6
 
 # system bench: the sine starts at 68 us, and the last three of its four periods are measured
+SINE_START = 68e-6
 DRIVE_START = 78e-6
 DRIVE_PERIODS = 3
 
@@ -114,7 +115,7 @@ def system(folder):
     enable = measure.first_crossing(time, data["v(en)"], level)
     done = measure.first_crossing(time, data["v(done)"], level, after=enable)
     edge = [enable]
-    while len(edge) <= 54:
+    while len(edge) <= 56:
         edge.append(measure.first_crossing(time, data["v(clk)"], level, after=edge[-1] + 1e-9))
     dummy = data["vdum"] / data["rdum"]
 
@@ -123,6 +124,18 @@ def system(folder):
         if window.sum() < 2:
             raise measure.MeasureError(f"no samples between {begin:g} and {end:g} s")
         return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
+
+    # charge into the load when S_E closes on edge 54 and S_D opens on edge 55, less the trimmed DC
+    # current, which is read between edge 56 and the start of the sine
+    if edge[56] >= SINE_START:
+        raise measure.MeasureError("edge 56 comes after the sine starts")
+    settled = mean_between(data["iload"], edge[56], SINE_START)
+
+    def charge(begin, end):
+        window = (time >= begin) & (time <= end)
+        if window.sum() < 2:
+            raise measure.MeasureError(f"no samples between {begin:g} and {end:g} s")
+        return float(np.trapezoid(data["iload"][window] - settled, time[window]))
 
     # drive: whole periods at the end of the run
     start = DRIVE_START
@@ -138,6 +151,8 @@ def system(folder):
         "iload_pp_ua": 1e6 * measure.peak_to_peak(current),
         "idd_ma": 1e3 * float(np.mean(supply)),
         "vcm_cal_mv": 1e3 * measure.peak_magnitude(data["vcmerr"][search]),
+        "q_connect_pc": 1e12 * charge(edge[54], edge[55]),
+        "q_handover_pc": 1e12 * charge(edge[55], edge[56]),
     }
 
 
@@ -153,8 +168,39 @@ def powerup(folder):
     }
 
 
+# stress run: settled calibration before the search, and the last drive period
+STRESS_STEADY = [(24e-6, 28e-6), (80e-6, 90e-6)]
+VGS_RATING = 3.3
+
+
+def stress(folder):
+    vectors = measure.read_raw(os.path.join(folder, "stress.raw"))
+    devices = measure.mos_devices(os.path.join(folder, "run.sp"))
+    rows = measure.device_stress(devices, vectors, STRESS_STEADY)
+    rows.sort(key=lambda row: (-row["vgs"], row["device"]))
+
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    with open(os.path.join(folder, "stress.txt"), "w") as table:
+        table.write(f"Stress bench at {corner}, written by scripts/post.py stress. The steady column covers"
+                    f" {STRESS_STEADY[0][0] * 1e6:g} to {STRESS_STEADY[0][1] * 1e6:g} us and"
+                    f" {STRESS_STEADY[1][0] * 1e6:g} to {STRESS_STEADY[1][1] * 1e6:g} us.\n")
+        table.write(f"{'device':<32} type  |VGS| max V   at us  |VDS| max V   at us  |VGS| steady V\n")
+        for row in rows:
+            table.write(f"{row['device']:<32} {row['kind']}mos  {row['vgs']:11.3f} {1e6 * row['vgs_time']:7.2f}"
+                        f"  {row['vds']:11.3f} {1e6 * row['vds_time']:7.2f}  {row['vgs_steady']:14.3f}\n")
+
+    worst_gate = rows[0]
+    worst_drain = max(rows, key=lambda row: row["vds"])
+    print(f"largest |VGS| on {worst_gate['device']}, largest |VDS| on {worst_drain['device']}", file=sys.stderr)
+    return {
+        "vgs_max_v": worst_gate["vgs"],
+        "vds_max_v": worst_drain["vds"],
+        "vgs_over_steady": sum(row["vgs_steady"] > VGS_RATING for row in rows),
+    }
+
+
 BENCHES = {"ac": ac, "zout": zout, "thd": thd, "fullswing": fullswing, "loop": loop, "system": system,
-           "powerup": powerup}
+           "powerup": powerup, "stress": stress}
 
 
 def main(argv):
