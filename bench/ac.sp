@@ -14,8 +14,9 @@ RL ELA ELN {rload}
 
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
-* The driver's DC solution needs the transient fallback with time for VMID to settle
-optran 1 1 1 10n 30u 0
+* Newton, gmin and source stepping all fail on the whole driver, so the operating point comes
+* straight from the transient fallback, with time for VMID to settle.
+optran 0 0 0 10n 30u 0
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1k 1Meg

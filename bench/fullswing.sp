@@ -24,8 +24,9 @@ VRREP RR1 0 1
 .control
 set wr_singlescale
 set wr_vecnames
-* The driver's DC solution needs the transient fallback with time for VMID to settle
-optran 1 1 1 10n 30u 0
+* Newton, gmin and source stepping all fail on the whole driver, so the operating point comes
+* straight from the transient fallback, with time for VMID to settle.
+optran 0 0 0 10n 30u 0
 
 * 10 kHz: two periods measured after 20 us of drive
 tran 50n 225u 0 50n

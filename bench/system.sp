@@ -19,7 +19,9 @@ RSIGN SIGN VINN 50
 
 * clock and enable, 1 kohm sources with 5 ns edges into the logic's input gates
 * en rises half-way between clock edges
-VCLK CLKS 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+* The clock runs from 1.5 us before en to edge 56, one after the handover. The supplies are
+* ideal, so in drive nothing analog sees it, and its edges were most of the deck's time points.
+VCLK CLKS 0 pulse(0 {dvdd} 10.5u 5n 5n 495n 1u 58)
 RCLK CLKS CLKR 1k
 VEN ENS 0 pwl(0 0 12u 0 12.005u {dvdd})
 REN ENS ENR 1k
@@ -42,13 +44,14 @@ RL ELA ELN {rload}
 XRDUM RD1 0 0 rhigh w=1u l=13.4u
 VRDUM RD1 0 1
 
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+* With reltol 1e-3 the extracted master stopped the run with a time step too small in the supply ramp.
+.option method=gear reltol=5e-4 abstol=1e-10 vntol=1e-5
 .save v(CLK) v(EN) v(READY) v(DONE) v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) i(VIL) i(VAVDD) i(VRDUM)
 + v(xdut.xcore.dump) v(xdut.xcore.dumn) v(xdut.loadp) v(xdut.loadn) v(xdut.xcore.vmid)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 108u 0 50n
+tran 20n 108u 0 100n
 let iload = i(vil)
 let idd = -i(vavdd)
 let vdum = v(xdut.xcore.dump) - v(xdut.xcore.dumn)

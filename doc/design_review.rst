@@ -130,14 +130,17 @@ extraction.
        vdsat of 0.253 V for 16 % of each period. Its gate came from a diode that rises with
        temperature. THD was worst there (-52.4 dB, HD2 dominant) against -58 to -63 dB elsewhere.
      - Each output cascode gate now comes from a replica stack at 10 uA. The top device of a
-       stack has the cascode's current density and the bottom device sets the drop left across
-       the device under the cascode, so the margin follows that device's own vdsat over corners.
-       XNOC is 200/0.5 um. Three 1 pF MIM decaps hold the new gate nodes.
+       stack has the cascode's current density, and the bottom element sets the drop left across
+       the device under the cascode. For XNOC that element is a 45 kohm rppd, which holds XNO at
+       about 0.44 V. XNOC is 200/0.5 um. Three 1 pF MIM decaps hold the new gate nodes.
      - Row headroom (own, at least 50 mV, 100 ohm and 1 kohm) from replicas in the thd bench.
        Schematic, ``signoff sim signoff/excitationdriver.toml thd --corner C --schematic``:
        headroom_mv 138.7 (tt), 127.3 (ss_cold), 150.5 (ss_hot), 126.6 (ff_cold); THD -59.4,
        -59.0, -56.9 and -61.6 dB. Extracted master at tt: headroom 130.4 mV, THD -59.16 dB.
-       Met.
+       Met at the locked corners. At the crossings (Crossings of the ranges, extracted master) the
+       row holds with less margin than the 100 mV aimed at: XNO keeps 79.4 mV at ff_hot and
+       66.0 mV at ss_hot_bcs, because the rppd of the NCO stack follows the resistor corner while
+       XNO's vdsat follows the MOS corner. Listed in the pending list.
    * - C2
      - XPO had 40 mV above vdsat at the 756 uA peak at ss_cold and the mirror loads XPLX and XPLY
        61 to 70 mV. At ss_hot the catch device XPK conducted 0.15 uA near the positive peak into
@@ -256,10 +259,11 @@ These findings were raised against the plan for the drawn master, before it was 
      - Once the master is drawn, every bench simulates its extraction, so a fault patched into the
        master's schematic reaches no bench and only LVS sees it.
      - high
-     - The circuit fault is planted in the slave, which stays a schematic: its Miller capacitor a
-       decade low.
-     - Fault ``slave_miller_low`` in the driver's configuration fails row stability_slave.
-       SEE_DR13
+     - The circuit fault is planted in the bias block, which stays a schematic: the master's
+       bias mirror XMPM at half its width, so every current of the master halves. The layout
+       fault leaves out a piece of the S1A track in the layout script.
+     - Fault ``bias_master_mirror_half`` of the driver's configuration fails row thd, and fault
+       ``split_pair_track`` of the master's configuration fails LVS. SEE_DR13
    * - DR15
      - A master-alone bench would put an ideal VMID source where the slave stands and a bench
        current where the bias block stands.

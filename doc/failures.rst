@@ -84,8 +84,9 @@ Sink cascode in triode at ss_hot
 The sink cascode XNOC took its gate from a diode whose voltage rises with temperature. At ss_hot,
 with 500 uA peak-to-peak into 1 kohm, OUTN fell to 0.63 V, which left XNOC 0.200 V against a vdsat
 of 0.253 V for 16 % of each period. THD was -52.4 dB there, HD2 dominant. The gate now comes from a
-replica stack whose lower device sets the drop across XNO, so the margin tracks XNO's own vdsat.
-XNOC was widened to 200/0.5 um to lower its own vdsat. THD at ss_hot is -56.9 dB.
+replica stack, a device at XNOC's current density over a 45 kohm rppd, so XNO keeps about 0.44 V
+whatever XNOC's threshold does, and that drop does not move with temperature. XNOC was widened to
+200/0.5 um to lower its own vdsat. THD at ss_hot is -56.9 dB.
 
 Output PMOS and mirror loads short of headroom
 ----------------------------------------------
