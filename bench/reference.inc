@@ -1,5 +1,7 @@
 * 10 uA reference from a PMOS mirror, as a bandgap would deliver it
-* It rises with AVDD and gives way smoothly below 0.3 V, so no solver step drives PREF below ground.
-BREF PREF 0 I = {10u/vdd} * v(AVDD) * (1 + tanh((v(PREF) - 0.2)/0.05))/2
+* It comes up once AVDD passes about 1.6 V and gives way below 0.3 V at PREF. Without the
+* decoupling on PREF the system bench stopped at ff_cold_wcs with a time step too small there.
+BREF PREF 0 I = 10u * (1 + tanh((v(AVDD) - 1.6)/0.15))/2 * (1 + tanh((v(PREF) - 0.2)/0.05))/2
 XPREF PREF PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
 XPOUT IBIAS PREF AVDD AVDD sg13_hv_pmos w=10u l=2u
+CPREF PREF AVDD 1p

@@ -8,7 +8,9 @@ once at those crossings, outside CI. The crossing corners are defined in ``runs/
 which includes the project's configuration and adds them beside the locked four.
 
 Every figure here comes from the extracted master (the Magic extraction of the GDS drawn by
-``layout/master.py``) with every other block as a schematic with estimated wire loads. signoff
+``layout/master.py``) with every other block as a schematic with estimated wire loads. The block
+benches ran on Magic's netlist with one device per finger, and the system and powerup benches on
+the same netlist with its fingers merged, which the project's configuration now simulates. signoff
 prints such a row as "met on the schematic" because the other blocks are schematics. None of these
 runs uses mismatch.
 
@@ -138,7 +140,47 @@ about 18 % lower, which takes about 80 mV off OUTN and matches the drop from 147
 same happens at ff_hot (79 mV), where the lower vdsat of fast devices gives some of it back. The
 margin still meets the row, so the circuit was not changed.
 
-The benches system and powerup were not run at the crossings.
+The system and powerup benches were run later at the same three crossings, with the master's
+merged extraction (``signoff sim -j 3 runs/review.toml system --corner ff_hot,ss_hot_bcs,ff_cold_wcs
+--samples 0`` and the same for powerup, no mismatch). Every row they judge was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff_hot
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - cal_cycles (at most 80)
+     - 53.5
+     - 53.5
+     - 53.5
+   * - iload_pp_ua (440 to 570 uA)
+     - 547.1
+     - 547.1
+     - 459.4
+   * - idc_ua, no mismatch (at most 1.5 uA)
+     - 0.040
+     - 0.010
+     - 0.070
+   * - idd_ma
+     - 1.594
+     - 1.584
+     - 1.588
+   * - q_connect_pc, q_handover_pc
+     - -0.092, -0.311
+     - -0.124, -0.302
+     - -0.034, -0.367
+   * - ielec_pk_ua, powerup (at most 1 uA)
+     - 0.0076
+     - 0.0058
+     - 0.022
+
+The first system run at ff_cold_wcs stopped 0.39 us into the supply ramp with a time step too
+small at the bench reference's PREF node. The bench reference was mended in two steps (see Design
+failures), and the ff_cold_wcs column is from the run after both. The ff_hot and ss_hot_bcs system
+runs were made with the first reference and the powerup runs after the first step only. Every
+form delivers the same 10 uA once AVDD is up, so only the first microseconds of a ramp differ.
 
 Wall time of each run
 ---------------------

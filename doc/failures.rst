@@ -54,8 +54,27 @@ System bench over its CPU budget
 
 The first system bench ran 122 us and took 105 s of one core at tt, over the 90 s budget. The
 enable was moved 3 us earlier, the drive was cut to four periods of which three are measured, and
-the solver's absolute tolerances were set to 0.1 nA and 10 uV. The run now takes 79 s at tt with
+the solver's absolute tolerances were set to 0.1 nA and 10 uV. The run then took 79 s at tt with
 unchanged figures.
+
+Two later changes made it slower again. Kit buffers on the clock and enable (case C5 of the design
+review) doubled the accepted time points at tt, from about 7,700 to 16,400, because every buffered
+clock edge is resolved in steps of 10 to 40 ps. The drawn master then added the extracted fingers
+and wiring. Three attempts were recorded, each measured at tt as ngspice's user time on the run's
+own deck with the machine loaded:
+
+#. Magic's netlist with its fingers merged (scripts/merge_fingers.py), 109 s against 121 s on the
+   deck before the buffers.
+#. The clock runs only from 1.5 us before en to the edge after the handover. On the schematic
+   master the run fell from 356 s to 287 s.
+#. reltol went from 1e-4 to 5e-4. With the extracted master and the gated clock the run fell from
+   265 s to 173 s, with the DC current unchanged to 0.0001 uA and the peak-to-peak current to
+   0.01 uA. At reltol 1e-3 the same run stopped in the supply ramp with a time step too small.
+
+A 200 ns step limit in place of 100 ns gave 158 s and moved the peak-to-peak current by 0.1 uA.
+It was not taken.
+
+The bench stays at about 170 s, against 90 s, and is listed in the pending list.
 
 THD amplitude read too early
 ----------------------------
@@ -160,3 +179,13 @@ enable pass kit buffers (sg13g2_buf_1) on DVDD as in the powerup bench, and COMP
 drive one. The bench prints the charge into the load over the clock cycle after S_E closes
 (q_connect_pc) and after S_D opens (q_handover_pc), less the trimmed DC current. At tt they are now
 -0.08 pC and -0.34 pC, counted positive from ELP through the load to ELN.
+
+Bench reference stopped the supply ramp
+---------------------------------------
+
+The bench reference drew a current in proportion to AVDD from the PMOS diode of its mirror. At
+ff_cold_wcs, 0.39 us into the supply ramp, the diode could not yet carry it, and the system bench
+stopped with a time step too small at PREF. The reference now comes up once AVDD passes about
+1.6 V, as a bandgap with its start-up would, and is exactly 10 uA at every supply of the range.
+With that alone the run still stopped at PREF, 9 us in. PREF now has 1 pF to AVDD, as a
+reference's output would, and the run completes.
