@@ -221,8 +221,20 @@ extraction.
        and stops at the fold. From 1.66 V to 3.3 V both sweeps agree, so the operating range has
        a single state. Newton started from the fallback's solution, or from other starts, ends on
        the same point.
-     - The fallback's operating point against the end of a 400 us transient of the same deck from
-       a supply ramp. SEE_C7_RESULTS
+     - The fallback's operating point of the ac deck (1 kohm) against the end of a 400 us
+       transient of the same deck from a 20 us supply ramp, both run in ngspice from the run
+       folder of ``signoff sim signoff/excitationdriver.toml ac --corner ss_cold``. At ss_cold,
+       with the extracted master, 3,113 node voltages were compared. The master, slave, bias and
+       DAC agree within 11 uV. Nodes held only by leakage differ by more: the power-on monitor's
+       timer (2.68 V against 3.00 V, its capacitor still charging through 2.2 Mohm), the level
+       shifters' stack nodes (64 mV) and the comparator's mirror node with its inputs parked
+       (22 mV). At ff_cold the same comparison, run earlier on the master's schematic with the
+       first bench reference, gave the analog path within 14 uV, with the comparator's mirror node
+       (77 mV), the stack nodes (64 mV) and the monitor off by more. With the present bench
+       reference the ff_cold transient stopped in the supply ramp with a time step too small at
+       PREF, so it was not repeated on the extracted master. The operating points are the same
+       state, and the benches now go straight to the transient fallback, which takes 49 s at
+       ff_cold against 146 s after the failed Newton, gmin and source stepping. Met.
 
 Review of the drawn core
 ------------------------
@@ -254,7 +266,11 @@ These findings were raised against the plan for the drawn master, before it was 
      - The master was redrawn with fewer, wider fingers (four for the pair devices, the output
        stage and the sinks, two for the tails and mirror cascodes, one for small devices) with
        widths and lengths unchanged.
-     - The system bench's CPU time with the extracted master at tt. SEE_DR12
+     - The system bench's CPU time with the extracted master at tt. Magic's netlist with its
+       fingers merged (``scripts/merge_fingers.py``) ran 10 % faster than as written, and the
+       benches simulate it. The system bench, which the clock buffers of C5 had made twice as
+       long, takes about 265 s of one core at tt against its 90 s budget after three recorded
+       attempts (Design failures). Open, in the pending list.
    * - DR13
      - Once the master is drawn, every bench simulates its extraction, so a fault patched into the
        master's schematic reaches no bench and only LVS sees it.
@@ -263,7 +279,13 @@ These findings were raised against the plan for the drawn master, before it was 
        bias mirror XMPM at half its width, so every current of the master halves. The layout
        fault leaves out a piece of the S1A track in the layout script.
      - Fault ``bias_master_mirror_half`` of the driver's configuration fails row thd, and fault
-       ``split_pair_track`` of the master's configuration fails LVS. SEE_DR13
+       ``split_pair_track`` of the master's configuration fails LVS. On a patched copy,
+       ``signoff sim signoff/excitationdriver.toml thd --corner C`` gave -34.8 dB (tt),
+       -31.9 dB (ss_cold), -32.7 dB (ss_hot) and -37.2 dB (ff_cold) against the -46 dB row.
+       A slave Miller capacitor a decade low was tried first. It failed stability_slave at tt,
+       ss_cold and ss_hot, but at ff_cold in drive the slave oscillated and the operating point
+       could not be found, which is a crash rather than a catch. At a seventh of its value it
+       still met the row at ss_cold (53 deg). Met.
    * - DR15
      - A master-alone bench would put an ideal VMID source where the slave stands and a bench
        current where the bias block stands.

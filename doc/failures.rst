@@ -67,14 +67,17 @@ own deck with the machine loaded:
    deck before the buffers.
 #. The clock runs only from 1.5 us before en to the edge after the handover. On the schematic
    master the run fell from 356 s to 287 s.
-#. reltol went from 1e-4 to 5e-4. With the extracted master and the gated clock the run fell from
-   265 s to 173 s, with the DC current unchanged to 0.0001 uA and the peak-to-peak current to
-   0.01 uA. At reltol 1e-3 the same run stopped in the supply ramp with a time step too small.
+#. reltol went from 1e-4 to 5e-4. With the extracted master and the gated clock the run at tt
+   fell from 265 s to 173 s, with the DC current unchanged to 0.0001 uA and the peak-to-peak
+   current to 0.01 uA. In the whole sign-off run, though, 12 of the 36 system runs (ff_cold, and
+   mismatch samples at tt, ss_cold and ff_cold) stopped with a time step too small 0.39 to 0.55 us
+   into the supply ramp, with AVDD near 0.6 V. The same decks cut at 2 us ran through at 1e-4, so
+   reltol went back to 1e-4. At 1e-3 even the nominal tt run had stopped there.
 
 A 200 ns step limit in place of 100 ns gave 158 s and moved the peak-to-peak current by 0.1 uA.
 It was not taken.
 
-The bench stays at about 170 s, against 90 s, and is listed in the pending list.
+The bench stays at about 265 s of one core at tt, against 90 s, and is listed in the pending list.
 
 THD amplitude read too early
 ----------------------------

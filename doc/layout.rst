@@ -120,6 +120,14 @@ wiring capacitors. G, VCO, VCP and NCO each get 150 to 175 fF of it, against the
 the schematic estimated for G before the master was drawn. A search of that netlist for ``untied_substrate`` found no
 match.
 
+The driver's configuration does not simulate that netlist as Magic writes it. ``make`` runs
+``scripts/merge_fingers.py`` on it, which joins the fingers of each device (same four nets, same
+length) into one device with its widths, areas and perimeters summed, drops the shorted dummies
+and keeps every wiring capacitor. The result, ``build/extracted/master_merged.spice``, holds the
+schematic's 50 MOS devices with all of Magic's capacitance, and the configuration names it by its
+``extracted`` key. On the system testbench it ran 10 % faster than Magic's netlist (109 s against
+121 s of one core at tt, both runs side by side on the deck before the clock buffers).
+
 The planted fault leaves out the piece of the S1A track that crosses XP1B, so the right half of
 XP1A keeps its drain and gate but its source, well and dummy join nothing else. DRC still passes
 on the patched layout, and LVS reports one more PMOS and one more net in the layout than in the
