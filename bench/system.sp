@@ -44,8 +44,9 @@ RL ELA ELN {rload}
 XRDUM RD1 0 0 rhigh w=1u l=13.4u
 VRDUM RD1 0 1
 
-* Looser reltol stops a third of the mismatch runs with a time step too small, with AVDD near 0.6 V
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+* cshunt puts 10 fF on every node. Without it a quarter of the mismatch runs stopped with a time
+* step too small, in the supply ramp or as the power-on monitor released.
+.option method=gear reltol=1e-4 cshunt=1e-14 abstol=1e-10 vntol=1e-5
 .save v(CLK) v(EN) v(READY) v(DONE) v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) i(VIL) i(VAVDD) i(VRDUM)
 + v(xdut.xcore.dump) v(xdut.xcore.dumn) v(xdut.loadp) v(xdut.loadn) v(xdut.xcore.vmid)
 .control

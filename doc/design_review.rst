@@ -269,7 +269,7 @@ These findings were raised against the plan for the drawn master, before it was 
      - The system bench's CPU time with the extracted master at tt. Magic's netlist with its
        fingers merged (``scripts/merge_fingers.py``) ran 10 % faster than as written, and the
        benches simulate it. The system bench, which the clock buffers of C5 had made twice as
-       long, takes about 265 s of one core at tt against its 90 s budget after three recorded
+       long, takes about 296 s of one core at tt against its 90 s budget after three recorded
        attempts (Design failures). Open, in the pending list.
    * - DR13
      - Once the master is drawn, every bench simulates its extraction, so a fault patched into the

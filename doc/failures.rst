@@ -71,13 +71,13 @@ own deck with the machine loaded:
    fell from 265 s to 173 s, with the DC current unchanged to 0.0001 uA and the peak-to-peak
    current to 0.01 uA. In the whole sign-off run, though, 12 of the 36 system runs (ff_cold, and
    mismatch samples at tt, ss_cold and ff_cold) stopped with a time step too small 0.39 to 0.55 us
-   into the supply ramp, with AVDD near 0.6 V. The same decks cut at 2 us ran through at 1e-4, so
-   reltol went back to 1e-4. At 1e-3 even the nominal tt run had stopped there.
+   into the supply ramp, with AVDD near 0.6 V, so reltol went back to 1e-4. At 1e-3 even the
+   nominal tt run had stopped there.
 
 A 200 ns step limit in place of 100 ns gave 158 s and moved the peak-to-peak current by 0.1 uA.
 It was not taken.
 
-The bench stays at about 265 s of one core at tt, against 90 s, and is listed in the pending list.
+The bench now takes about 296 s of one core at tt with the machine loaded (with cshunt, see below), against 90 s, and is listed in the pending list.
 
 THD amplitude read too early
 ----------------------------
@@ -192,3 +192,17 @@ stopped with a time step too small at PREF. The reference now comes up once AVDD
 1.6 V, as a bandgap with its start-up would, and is exactly 10 uA at every supply of the range.
 With that alone the run still stopped at PREF, 9 us in. PREF now has 1 pF to AVDD, as a
 reference's output would, and the run completes.
+
+Mismatch runs of the system bench stopped by the simulator
+----------------------------------------------------------
+
+With the extracted master, the repaired benches and reltol back at 1e-4, 8 of the 32 mismatch runs
+of the system bench (samples at tt, ss_cold and ff_cold) still stopped with a time step too small,
+0.40 to 0.57 us into the supply ramp with AVDD near 0.7 V, or at 5.6 to 6.8 us as the power-on
+monitor released the level shifters. Which samples failed moved with the bench reference's form
+and the ramp's shape, and a larger iteration limit (itl4 50) or a 1e12 ohm shunt on every node
+mended only some of them. The last node to move was the monitor's inverter chain and the level
+shifters' force inputs, all in weak inversion at that supply. The bench now sets cshunt to 10 fF on
+every node, and each of the 36 runs of the sign-off (and the ff_cold_wcs crossing) ran through its
+first 8 us. A fault in the circuit was not found. The level shifters' latch dip, still open, is the
+likeliest place to look.
