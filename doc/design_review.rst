@@ -194,7 +194,10 @@ extraction.
        corners, and 0.02 to 0.09 uA of DC current without mismatch. The dc_current row, which needs
        mismatch samples, was not run. Met, but the clock and enable buffers double the bench's time
        points (16,400 at tt against 7,700 without them), and the run took 320 to 675 s of one core
-       on a loaded machine, far over its 90 s budget. This is open in the pending list.
+       on a loaded machine, far over its 90 s budget. This is open in the pending list. The bench later gained a 10 fF
+       shunt on every node (Design failures), after which the sign-off run reads q_connect_pc
+       and q_handover_pc of -0.106 and -0.491 pC at tt, and -0.033 to -0.181 and -0.471 to
+       -0.528 pC over the four corners (extracted master).
    * - C6
      - Several sizing comments in the cells disagreed with the tt operating point. The slave's XNO
        runs at gm/ID 8.2 (the comment said about 10), and the trim DAC's XMS5 drops 0.26 V at

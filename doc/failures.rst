@@ -205,4 +205,7 @@ mended only some of them. The last node to move was the monitor's inverter chain
 shifters' force inputs, all in weak inversion at that supply. The bench now sets cshunt to 10 fF on
 every node, and each of the 36 runs of the sign-off (and the ff_cold_wcs crossing) ran through its
 first 8 us. A fault in the circuit was not found. The level shifters' latch dip, still open, is the
-likeliest place to look.
+likeliest place to look. The shunt leaves the rows' figures where they were at tt (DC current
+0.0290 uA, 500.28 uA peak-to-peak, 1.585 mA), but it adds charge at the fast nodes. The printed
+handover charge went from -0.33 to -0.49 pC and the common-mode error during the search from
+17.5 to 22.7 mV.

@@ -34,33 +34,44 @@ search against a 20 kohm dummy read by an open-loop comparator.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff sim` on the
-configuration `signoff/excitationdriver.toml`, worst over the four locked corners (tt; ss at -40 C
-and 105 C with 3.0 V; ff at -40 C with 3.6 V) unless the row says otherwise. They were made before
-the master was drawn. The drawn master, its sign-off and its figures at tt on the extracted netlist
-are in `doc/layout.rst`.
+The master is drawn (`layout/master.py`, see `doc/layout.rst`), and every figure below comes from
+the extracted master: Magic's netlist of its layout with the fingers of each device merged, and the
+other cells as schematics with estimated wire loads. Each figure is the worst over the four locked
+corners (tt; ss at -40 C and 105 C with 3.0 V; ff at -40 C with 3.6 V) from one run of `make test`
+on a clean clone, that is `signoff run signoff/excitationdriver.toml` and, for the master's own
+row, `signoff run signoff/master.toml`. Rows with mismatch take 8 fixed-seed samples at each
+corner. Note that sign-off prints these rows as "met on the schematic" and writes
+`netlist=schematic` in `spec/values.csv`, because it counts a figure as extracted only when every
+cell of the bench is drawn. The deck it simulates holds the extracted master all the same.
 
-| Row | Limit | Worst figure | Where | Run |
+| Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.46 uA | ss_hot, sample 8 | system bench |
-| Calibration cycles, enable to done | at most 80 | 53.5 | every corner | system bench |
-| Load current peak-to-peak, typical | 490 to 510 uA | 500.4 uA | tt | system bench |
-| Load current peak-to-peak | 440 to 570 uA | 449.3 uA and 559.3 uA | ss_hot and ff_cold | system bench |
-| AVDD supply current, typical | at most 2.2 mA | 1.58 mA | tt | system bench |
-| Flatness, 10 kHz to 500 kHz, 100 ohm and 1 kohm | at most 1 % | 0.031 % | ss_hot, 100 ohm | ac bench |
-| Phase delay at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot | ac bench |
-| Output impedance at 10 kHz | at least 1 Mohm | 22.8 Mohm | ss_hot | zout bench |
-| THD at 100 kHz, 500 uA peak-to-peak, 1 kohm | at most -46 dB | -52.4 dB | ss_hot | thd bench |
-| Master phase margin, drive and calibration | at least 45 deg | 62.1 deg | ff_cold, calibration | loop bench |
-| Slave phase margin, drive and calibration | at least 45 deg | 83.2 deg | ff_cold, drive, 1 kohm | loop bench |
-| Peak electrode current at power-up | at most 1 uA | 0.021 uA | ff_cold | powerup bench |
-| Output impedance at 500 kHz (stretch) | at least 200 kohm | 470 kohm | ff_cold | zout bench |
-| Load common mode at 100 kHz (stretch) | at most 10 mV | 9.15 mV | ss_cold | thd bench |
-| DC load current before calibration (printed) | none | 10.1 uA | ff_cold, mismatch | system bench |
+| DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.43 uA | ss_cold, sample 7 | system |
+| Calibration cycles, enable to done | at most 80 | 53.5 | every corner | system |
+| Load current peak-to-peak, typical | 490 to 510 uA | 500.3 uA | tt | system |
+| Load current peak-to-peak | 440 to 570 uA | 449.2 uA and 559.2 uA | ss_hot and ff_cold | system |
+| AVDD supply current, typical | at most 2.2 mA | 1.58 mA | tt | system |
+| Flatness, 10 kHz to 500 kHz, 100 ohm and 1 kohm | at most 1 % | 0.046 % | ss_hot, 100 ohm | ac |
+| Phase delay at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot | ac |
+| Phase delay at 500 kHz, drawn master's own row | at most 4 deg | 2.78 deg | ss_hot | master (Magic's netlist as written) |
+| Output impedance at 10 kHz | at least 1 Mohm | 22.7 Mohm | ff_cold | zout |
+| THD at 100 kHz, 500 uA peak-to-peak, 1 kohm | at most -46 dB | -56.8 dB | ss_hot | thd |
+| Output-stage headroom, 100 ohm and 1 kohm (own row) | at least 50 mV | 118.6 mV | ff_cold, 1 kohm | thd |
+| Catch device below threshold, 100 ohm and 1 kohm (own row) | at least 100 mV | 390 mV | ss_cold, 1 kohm | thd |
+| Master phase margin, drive and calibration | at least 45 deg | 75.6 deg | ff_cold, drive, 1 kohm | loop |
+| Slave phase margin, drive and calibration | at least 45 deg | 81.5 deg | ff_cold, drive, 1 kohm | loop |
+| Peak electrode current at power-up | at most 1 uA | 0.021 uA | ff_cold | powerup |
+| Output impedance at 500 kHz (stretch) | at least 200 kohm | 459 kohm | ff_cold | zout |
+| Load common mode at 100 kHz (stretch) | at most 10 mV | 9.15 mV | ss_cold | thd |
+| DC load current before calibration (printed), largest of the 32 samples | none | 11.5 uA | ff_cold, sample 6 | system |
 
-The trim codes of the 32 mismatch samples span 16 to 47, inside the 0 to 63 range. The system bench
-takes 342 s of one core at tt with the machine loaded, far over its budget (see `signoff/pending`).
-A whole CI run took 21 minutes on 8 cores, 18 of them in the spec check.
+The trim codes of the 32 mismatch samples span 24 to 51, inside the 0 to 63 range. The system
+bench takes about 296 s of one core at tt with the machine loaded, against its 90 s budget (see
+`signoff/pending`). A whole CI run on a clean clone took 39 minutes on 8 cores (2,344 s of wall
+time and 17,761 s of CPU), over its 30 minute budget, 37 minutes of it in the driver's spec check.
+The same benches at the crossings the ranges allow (fast and hot at 3.0 V, and the passives
+against the transistors) are in `doc/crossings.rst`, run once outside CI with `runs/review.toml`.
+The review of the first cut and its repairs are in `doc/design_review.rst`.
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Blocks
