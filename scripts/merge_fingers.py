@@ -46,7 +46,7 @@ def parse_mos(line):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         device = parse_mos(line) if line[:1] in "XxMm" else None
         if device is None:
@@ -59,7 +59,6 @@ def merge(lines):
         key = (device["model"], tuple(sorted((drain, source))), gate, bulk, number(device["params"]["l"]))
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(device)
 

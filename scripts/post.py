@@ -119,11 +119,15 @@ def system(folder):
         edge.append(measure.first_crossing(time, data["v(clk)"], level, after=edge[-1] + 1e-9))
     dummy = data["vdum"] / data["rdum"]
 
-    def mean_between(signal, begin, end):
+    def integral_between(signal, begin, end):
         window = (time >= begin) & (time <= end)
         if window.sum() < 2:
             raise measure.MeasureError(f"no samples between {begin:g} and {end:g} s")
-        return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
+        return float(np.trapezoid(signal[window], time[window])), float(time[window][-1] - time[window][0])
+
+    def mean_between(signal, begin, end):
+        area, span = integral_between(signal, begin, end)
+        return area / span
 
     # charge into the load when S_E closes on edge 54 and S_D opens on edge 55, less the trimmed DC
     # current, which is read between edge 56 and the start of the sine
@@ -132,10 +136,7 @@ def system(folder):
     settled = mean_between(data["iload"], edge[56], SINE_START)
 
     def charge(begin, end):
-        window = (time >= begin) & (time <= end)
-        if window.sum() < 2:
-            raise measure.MeasureError(f"no samples between {begin:g} and {end:g} s")
-        return float(np.trapezoid(data["iload"][window] - settled, time[window]))
+        return integral_between(data["iload"] - settled, begin, end)[0]
 
     # drive: whole periods at the end of the run
     start = DRIVE_START

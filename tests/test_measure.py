@@ -324,30 +324,27 @@ def test_system_charges_stay_with_their_edges(tmp_path, connect, handover):
     assert figures["q_handover_pc"] == pytest.approx(handover, abs=0.005)
 
 
-def test_system_fails_when_done_never_rises(tmp_path):
-    system_record(tmp_path, 0.5, 0.01)
-    path = tmp_path / "system.dat"
+def zero_column(path, name, after=-1.0):
+    """Set one column of a wrdata record to zero from a time on."""
     lines = path.read_text().splitlines()
-    names = lines[0].split()
-    column = names.index("v(done)")
+    column = lines[0].split().index(name)
     rows = [line.split() for line in lines[1:]]
     for row in rows:
-        row[column] = "0"
+        if float(row[0]) > after:
+            row[column] = "0"
     path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def test_system_fails_when_done_never_rises(tmp_path):
+    system_record(tmp_path, 0.5, 0.01)
+    zero_column(tmp_path / "system.dat", "v(done)")
     with pytest.raises(measure.MeasureError):
         post.system(str(tmp_path))
 
 
 def test_system_fails_when_the_clock_stops_before_the_handover(tmp_path):
     system_record(tmp_path, 0.5, 0.01)
-    path = tmp_path / "system.dat"
-    lines = path.read_text().splitlines()
-    column = lines[0].split().index("v(clk)")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        if float(row[0]) > 66.8e-6:
-            row[column] = "0"
-    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    zero_column(tmp_path / "system.dat", "v(clk)", after=66.8e-6)
     with pytest.raises(measure.MeasureError):
         post.system(str(tmp_path))
 
