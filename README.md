@@ -89,7 +89,7 @@ Rows that are not met or not built yet are listed in `signoff/pending`, which CI
 | `excitation_driver` | Top: joins the blocks and the sense pins (`excitation_core` keeps them open) | |
 | `rtl/cal_sar.sv` | Power-down, calibration sequence and trim search | DVDD only |
 
-The block currents are from operating-point and transient runs of each block on its own at tt,
+The block currents are from operating-point and transient runs of each block's schematic on its own at tt,
 with benches that stay outside the project (the slave's is the master-and-slave bench less the
 master). Their sum, 1.55 mA, is within 2 % of the system bench's 1.58 mA.
 
