@@ -1,5 +1,5 @@
 Excitation driver: power-up, calibration by the logic, then 100 kHz drive into the load
-.param rload=1000 tsig=68u vpk=0.25 fsig=100k voff=0
+.param rload=1000 tsig=70u vpk=0.25 fsig=100k voff=0
 .include cells/excitation_driver.spice
 
 * supplies ramp up, AVDD first
@@ -19,9 +19,9 @@ RSIGN SIGN VINN 50
 
 * clock and enable, 1 kohm sources with 5 ns edges into the logic's input gates
 * en rises half-way between clock edges
-* The clock runs from 1.5 us before en to edge 56, one after the handover. The supplies are
+* The clock runs from 1.5 us before en to edge 58, one after the handover. The supplies are
 * ideal, so in drive nothing analog sees it, and its edges were most of the deck's time points.
-VCLK CLKS 0 pulse(0 {dvdd} 10.5u 5n 5n 495n 1u 58)
+VCLK CLKS 0 pulse(0 {dvdd} 10.5u 5n 5n 495n 1u 60)
 RCLK CLKS CLKR 1k
 VEN ENS 0 pwl(0 0 12u 0 12.005u {dvdd})
 REN ENS ENR 1k
@@ -52,7 +52,7 @@ VRDUM RD1 0 1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 108u 0 100n
+tran 20n 110u 0 100n
 let iload = i(vil)
 let idd = -i(vavdd)
 let vdum = v(xdut.xcore.dump) - v(xdut.xcore.dumn)

@@ -1,8 +1,10 @@
 // This block powers the excitation driver up and down and trims its DC output current at enable.
-// While en or ready is low it holds the analog in power-down with the code at 100000.
-// After release it switches the dummy in, waits 16 cycles and then searches the six trim bits from
-// the MSB down, six cycles a bit, reading the comparator through a two-flop synchronizer.
-// It then closes the electrode switch, opens the dummy switch a cycle later and holds the code.
+// While en or ready is low it holds the analog in power-down with the code at 100000. The reset is
+// asserted at once and released through two flops of the clock, so the first edge that the rest of
+// the logic sees is the third after release. It then switches the dummy in, waits 16 cycles and
+// searches the six trim bits from the MSB down, six cycles a bit, reading the comparator through a
+// two-flop synchronizer. Last it closes the electrode switch, opens the dummy switch a cycle later
+// and holds the code.
 
 module cal_sar (
     input  logic       clk,
@@ -32,10 +34,19 @@ module cal_sar (
     logic [3:0] count;
     logic [5:0] trial;
     logic [1:0] comp_sync;
+    logic [1:0] reset_sync;
+    logic       enabled;
     logic       arst_n;
 
-    // Reset while disabled or not ready
-    assign arst_n = en & ready;
+    // Reset while disabled or not ready, released on the second clock edge
+    assign enabled = en & ready;
+
+    always_ff @(posedge clk or negedge enabled) begin
+        if (!enabled) reset_sync <= 2'b00;
+        else          reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign arst_n = reset_sync[1];
 
     // Comparator synchronizer
     always_ff @(posedge clk or negedge arst_n) begin
@@ -63,7 +74,7 @@ module cal_sar (
                     state <= SETTLE;
                 end
 
-                // The bit 5 trial starts on edge 17 with the code still at 100000 from reset
+                // The bit 5 trial starts on edge 19 with the code still at 100000 from reset
                 SETTLE: begin
                     if (count == 4'(SETTLE_CYCLES - 1)) begin
                         count <= '0;

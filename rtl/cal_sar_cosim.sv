@@ -30,9 +30,10 @@ module cal_sar_cosim (
 
 `ifdef CAL_SAR_WAKE
     // Worst-case wake-up state
-    // The flops start finished, with the electrodes driven, the analog powered and code 000000,
-    // so a power-up bench shows whether the ready reset clears them.
+    // The flops start finished and released, with the electrodes driven, the analog powered and
+    // code 000000, so a power-up bench shows whether the ready reset clears them.
     initial begin
+        sar.reset_sync = 2'b11;
         sar.state     = sar.state.last();
         sar.count     = '0;
         sar.trial     = '0;

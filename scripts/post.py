@@ -14,9 +14,9 @@ import measure  # noqa: E402
 F_DRIVE = 100e3
 CLOCK_PERIOD = 1e-6
 
-# system bench: the sine starts at 68 us, and the last three of its four periods are measured
-SINE_START = 68e-6
-DRIVE_START = 78e-6
+# system bench: the sine starts at 70 us, and the last three of its four periods are measured
+SINE_START = 70e-6
+DRIVE_START = 80e-6
 DRIVE_PERIODS = 3
 
 # the centring sink's nominal current, which the dummy carries while CAL is high
@@ -115,7 +115,7 @@ def system(folder):
     enable = measure.first_crossing(time, data["v(en)"], level)
     done = measure.first_crossing(time, data["v(done)"], level, after=enable)
     edge = [enable]
-    while len(edge) <= 56:
+    while len(edge) <= 58:
         edge.append(measure.first_crossing(time, data["v(clk)"], level, after=edge[-1] + 1e-9))
     dummy = data["vdum"] / data["rdum"]
 
@@ -129,11 +129,11 @@ def system(folder):
         area, span = integral_between(signal, begin, end)
         return area / span
 
-    # charge into the load when S_E closes on edge 54 and S_D opens on edge 55, less the trimmed DC
-    # current, which is read between edge 56 and the start of the sine
-    if edge[56] >= SINE_START:
-        raise measure.MeasureError("edge 56 comes after the sine starts")
-    settled = mean_between(data["iload"], edge[56], SINE_START)
+    # charge into the load when S_E closes on edge 56 and S_D opens on edge 57, less the trimmed DC
+    # current, which is read between edge 58 and the start of the sine
+    if edge[58] >= SINE_START:
+        raise measure.MeasureError("edge 58 comes after the sine starts")
+    settled = mean_between(data["iload"], edge[58], SINE_START)
 
     def charge(begin, end):
         return integral_between(data["iload"] - settled, begin, end)[0]
@@ -142,18 +142,18 @@ def system(folder):
     start = DRIVE_START
     current = measure.resample_periods(time, data["iload"], 1 / F_DRIVE, start, DRIVE_PERIODS)
     supply = measure.resample_periods(time, data["idd"], 1 / F_DRIVE, start, DRIVE_PERIODS)
-    search = (time >= edge[17]) & (time <= edge[53])
+    search = (time >= edge[19]) & (time <= edge[55])
     return {
         "cal_cycles": (done - enable) / CLOCK_PERIOD,
         "idc_ua": 1e6 * abs(float(np.mean(current))),
-        "idc_pre_ua": 1e6 * abs(mean_between(dummy, edge[20], edge[21]) + HALF_UNIT),
-        "idc_dummy_ua": 1e6 * abs(mean_between(dummy, edge[53] + 0.5 * CLOCK_PERIOD, edge[54]) + HALF_UNIT),
+        "idc_pre_ua": 1e6 * abs(mean_between(dummy, edge[22], edge[23]) + HALF_UNIT),
+        "idc_dummy_ua": 1e6 * abs(mean_between(dummy, edge[55] + 0.5 * CLOCK_PERIOD, edge[56]) + HALF_UNIT),
         "trim_code": measure.code_at(time, [data[bit] for bit in bits], level, time[-1]),
         "iload_pp_ua": 1e6 * measure.peak_to_peak(current),
         "idd_ma": 1e3 * float(np.mean(supply)),
         "vcm_cal_mv": 1e3 * measure.peak_magnitude(data["vcmerr"][search]),
-        "q_connect_pc": 1e12 * charge(edge[54], edge[55]),
-        "q_handover_pc": 1e12 * charge(edge[55], edge[56]),
+        "q_connect_pc": 1e12 * charge(edge[56], edge[57]),
+        "q_handover_pc": 1e12 * charge(edge[57], edge[58]),
     }
 
 

@@ -280,17 +280,17 @@ def test_post_fails_without_its_data(tmp_path):
 # whole-bench figures
 
 def system_record(folder, dc_ua, vcm_peak, charges=(-0.6e-12, 0.25e-12)):
-    time = np.linspace(0, 108e-6, 10801)
+    time = np.linspace(0, 110e-6, 11001)
     clock = np.where(((time - 0.5e-6) % 1e-6) < 0.5e-6, 1.2, 0.0) * (time >= 0.5e-6)
     enable = np.where(time > 12e-6, 1.2, 0.0)
-    done = np.where(time > 12e-6 + 53.5e-6, 1.2, 0.0)
+    done = np.where(time > 12e-6 + 55.5e-6, 1.2, 0.0)
     code = [1.2, 0, 1.2, 0, 0, 1.2]  # 41
-    # dummy: 2 uA untrimmed until edge 22, -0.5 uA at the end of the search
+    # dummy: 2 uA untrimmed until edge 23, -0.5 uA at the end of the search
     dummy = np.where(time < 34.5e-6, 2e-6, -0.5e-6)
     rdum = np.full(time.size, 20e3)
-    sine = (time > 68e-6) * 250e-6 * np.sin(2 * np.pi * 100e3 * (time - 68e-6)) + (time > 60e-6) * dc_ua * 1e-6
-    # 0.2 us triangles after edge 54 (S_E closes) and edge 55 (S_D opens)
-    for edge_time, charge in zip((65.6e-6, 66.6e-6), charges):
+    sine = (time > 70e-6) * 250e-6 * np.sin(2 * np.pi * 100e3 * (time - 70e-6)) + (time > 60e-6) * dc_ua * 1e-6
+    # 0.2 us triangles after edge 56 (S_E closes) and edge 57 (S_D opens)
+    for edge_time, charge in zip((67.6e-6, 68.6e-6), charges):
         sine = sine + charge / 0.1e-6 * np.clip(1 - np.abs(time - edge_time - 0.1e-6) / 0.1e-6, 0, None)
     search = (time > 29e-6) & (time < 60e-6)
     vcm = np.where(search, vcm_peak * np.sin(2 * np.pi * 1e5 * time), 0.0)
@@ -304,7 +304,7 @@ def system_record(folder, dc_ua, vcm_peak, charges=(-0.6e-12, 0.25e-12)):
 def test_system_figures(tmp_path):
     system_record(tmp_path, -1.0, 0.017)
     figures = post.system(str(tmp_path))
-    assert figures["cal_cycles"] == pytest.approx(53.5, abs=0.02)
+    assert figures["cal_cycles"] == pytest.approx(55.5, abs=0.02)
     assert figures["idc_ua"] == pytest.approx(1.0, abs=0.01)
     assert figures["idc_pre_ua"] == pytest.approx(2.3125, abs=0.01)
     assert figures["idc_dummy_ua"] == pytest.approx(0.1875, abs=0.01)
@@ -344,7 +344,7 @@ def test_system_fails_when_done_never_rises(tmp_path):
 
 def test_system_fails_when_the_clock_stops_before_the_handover(tmp_path):
     system_record(tmp_path, 0.5, 0.01)
-    zero_column(tmp_path / "system.dat", "v(clk)", after=66.8e-6)
+    zero_column(tmp_path / "system.dat", "v(clk)", after=68.8e-6)
     with pytest.raises(measure.MeasureError):
         post.system(str(tmp_path))
 
