@@ -143,17 +143,24 @@ def system(folder):
     current = measure.resample_periods(time, data["iload"], 1 / F_DRIVE, start, DRIVE_PERIODS)
     supply = measure.resample_periods(time, data["idd"], 1 / F_DRIVE, start, DRIVE_PERIODS)
     search = (time >= edge[19]) & (time <= edge[55])
+    drive_dc = float(np.mean(current))
+    untrimmed = mean_between(dummy, edge[22], edge[23]) + HALF_UNIT
+    trimmed = mean_between(dummy, edge[55] + 0.5 * CLOCK_PERIOD, edge[56]) + HALF_UNIT
     return {
         "cal_cycles": (done - enable) / CLOCK_PERIOD,
-        "idc_ua": 1e6 * abs(float(np.mean(current))),
-        "idc_pre_ua": 1e6 * abs(mean_between(dummy, edge[22], edge[23]) + HALF_UNIT),
-        "idc_dummy_ua": 1e6 * abs(mean_between(dummy, edge[55] + 0.5 * CLOCK_PERIOD, edge[56]) + HALF_UNIT),
+        "idc_ua": 1e6 * abs(drive_dc),
+        "idc_pre_ua": 1e6 * abs(untrimmed),
+        "idc_dummy_ua": 1e6 * abs(trimmed),
         "trim_code": measure.code_at(time, [data[bit] for bit in bits], level, time[-1]),
         "iload_pp_ua": 1e6 * measure.peak_to_peak(current),
         "idd_ma": 1e3 * float(np.mean(supply)),
         "vcm_cal_mv": 1e3 * measure.peak_magnitude(data["vcmerr"][search]),
         "q_connect_pc": 1e12 * charge(edge[56], edge[57]),
         "q_handover_pc": 1e12 * charge(edge[57], edge[58]),
+        # signs for the calibration yield model, positive from ELP to ELN
+        "idc_signed_ua": 1e6 * drive_dc,
+        "idc_pre_signed_ua": 1e6 * untrimmed,
+        "idc_dummy_signed_ua": 1e6 * trimmed,
     }
 
 

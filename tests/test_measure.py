@@ -314,6 +314,9 @@ def test_system_figures(tmp_path):
     assert figures["vcm_cal_mv"] == pytest.approx(17.0, rel=0.01)
     assert figures["q_connect_pc"] == pytest.approx(-0.6, abs=0.005)
     assert figures["q_handover_pc"] == pytest.approx(0.25, abs=0.005)
+    assert figures["idc_signed_ua"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["idc_pre_signed_ua"] == pytest.approx(2.3125, abs=0.01)
+    assert figures["idc_dummy_signed_ua"] == pytest.approx(-0.1875, abs=0.01)
 
 
 @pytest.mark.parametrize("connect, handover", [(0.3, -0.12), (-0.12, 0.3)])
