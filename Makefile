@@ -5,8 +5,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/master.gds
 MERGED  := build/extracted/master_merged.spice
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+CORNER_BENCHES := ac zout thd loop system powerup
+JOBS    ?= 8
 
-.PHONY: all setup gmid typ layout layout-png test pytest signoff clean
+.PHONY: all setup gmid typ corners mc layout layout-png test pytest signoff clean
 
 all: cosim
 
@@ -21,6 +24,17 @@ gmid:
 
 typ: setup cosim $(MERGED)
 	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt --samples 0
+
+# every bench at every locked corner with nominal devices, tabled in doc/
+corners: setup cosim $(MERGED)
+	$(SIGNOFF) sim signoff/excitationdriver.toml $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
+	$(PYTHON) scripts/corners.py build/corners doc/corners.txt $(CORNERS)
+
+# 64 fixed-seed mismatch samples at typical and at the headroom corner, recorded in doc/
+mc: setup cosim $(MERGED)
+	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt,ss_cold --samples 64 -j $(JOBS) --out build/mc
+	$(SIGNOFF) sim runs/mc.toml dac comparator --corner tt,ss_cold --samples 64 -j $(JOBS) --out build/mc_blocks
+	$(PYTHON) scripts/mc_record.py build/mc build/mc_blocks doc tt,ss_cold 64
 
 # the drawn master: gdstk composes the kit's PCells, then DRC, LVS and the extracted ac bench
 $(GDS): layout/master.py cells/master.spice | setup

@@ -182,6 +182,19 @@ def code_at(time, bits, level, at):
     return code
 
 
+def dac_linearity(currents):
+    """Step, and the largest DNL and INL in steps, of DAC output currents in code order."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size < 3:
+        raise MeasureError("fewer than three codes")
+    step = (currents[-1] - currents[0]) / (currents.size - 1)
+    if step <= 0:
+        raise MeasureError("DAC current does not rise with code")
+    dnl = np.diff(currents) / step - 1
+    inl = (currents - currents[0]) / step - np.arange(currents.size)
+    return float(step), float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+
+
 # device stress
 
 def read_raw(path):

@@ -176,6 +176,29 @@ def powerup(folder):
     }
 
 
+# mismatch records: the trim DAC at every code, and the comparator's input offset
+DAC_CODES = 64
+
+
+def dac(folder):
+    data = measure.read_wrdata(os.path.join(folder, "dac.dat"), ["v-sweep", "iout"])
+    if data["v-sweep"].size != DAC_CODES or np.any(data["v-sweep"] != np.arange(DAC_CODES)):
+        raise measure.MeasureError(f"dac.dat does not hold codes 0 to {DAC_CODES - 1} in order")
+    step, dnl, inl = measure.dac_linearity(data["iout"])
+    return {
+        "lsb_ua": 1e6 * step,
+        "dnl_max_lsb": dnl,
+        "inl_max_lsb": inl,
+        "imid_ua": 1e6 * float(data["iout"][DAC_CODES // 2]),
+    }
+
+
+def comparator(folder):
+    data = measure.read_wrdata(os.path.join(folder, "comparator.dat"), ["v-sweep", "v(out)", "v(avdd)"])
+    level = 0.5 * float(np.max(data["v(avdd)"]))
+    return {"offset_mv": 1e3 * measure.first_crossing(data["v-sweep"], data["v(out)"], level)}
+
+
 # stress run: settled calibration before the search, and the last drive period
 STRESS_STEADY = [(24e-6, 28e-6), (80e-6, 90e-6)]
 VGS_RATING = 3.3
@@ -208,7 +231,7 @@ def stress(folder):
 
 
 BENCHES = {"ac": ac, "zout": zout, "thd": thd, "fullswing": fullswing, "loop": loop, "system": system,
-           "powerup": powerup, "stress": stress}
+           "powerup": powerup, "stress": stress, "dac": dac, "comparator": comparator}
 
 
 def main(argv):

@@ -415,3 +415,64 @@ def test_thd_without_a_margin_column_fails(tmp_path):
     thd_record(tmp_path, dip_at=10e-6, names=header)
     with pytest.raises(measure.MeasureError):
         post.thd(str(tmp_path))
+
+
+# mismatch records
+
+def dac_currents(wide_code=None, excess=0.0):
+    currents = (np.arange(64) - 32) * 0.625e-6
+    if wide_code is not None:
+        currents[wide_code:] += excess * 0.625e-6
+    return currents
+
+
+@pytest.mark.parametrize("code, excess", [(10, 0.4), (10, -0.4), (50, 0.4), (50, -0.4)])
+def test_dac_dnl_finds_one_wide_or_narrow_step(code, excess):
+    step, dnl, inl = measure.dac_linearity(dac_currents(code, excess))
+    assert step == pytest.approx(0.625e-6 * (1 + excess / 63), rel=1e-9)
+    assert dnl == pytest.approx(abs(excess), abs=0.02)
+    assert 0.05 < inl < abs(excess)
+
+
+def test_dac_dnl_picks_the_larger_of_two_steps_in_either_order():
+    for first, second in ((0.3, -0.1), (-0.1, 0.3)):
+        currents = dac_currents()
+        currents[20:] += first * 0.625e-6
+        currents[40:] += second * 0.625e-6
+        assert measure.dac_linearity(currents)[1] == pytest.approx(0.3, abs=0.02)
+
+
+def test_dac_that_falls_with_code_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.dac_linearity(dac_currents()[::-1])
+
+
+def test_post_dac_reads_its_record(tmp_path):
+    currents = dac_currents(20, 0.25)
+    write_table(tmp_path / "dac.dat", ["v-sweep", "iout"], [np.arange(64.0), currents])
+    figures = post.dac(str(tmp_path))
+    assert figures["lsb_ua"] == pytest.approx(0.625 * (1 + 0.25 / 63), rel=1e-6)
+    assert figures["dnl_max_lsb"] == pytest.approx(0.25, abs=0.01)
+    assert figures["imid_ua"] == pytest.approx(0.25 * 0.625, rel=1e-6)
+
+
+def test_post_dac_fails_on_a_short_sweep(tmp_path):
+    write_table(tmp_path / "dac.dat", ["v-sweep", "iout"], [np.arange(32.0), dac_currents()[:32]])
+    with pytest.raises(measure.MeasureError):
+        post.dac(str(tmp_path))
+
+
+@pytest.mark.parametrize("offset", [1.3e-3, -0.7e-3])
+def test_comparator_offset_keeps_its_sign(tmp_path, offset):
+    vin = np.arange(-20e-3, 20.001e-3, 0.05e-3)
+    out = 3.3 / (1 + np.exp(-(vin - offset) / 0.1e-3))
+    write_table(tmp_path / "comparator.dat", ["v-sweep", "v(out)", "v(avdd)"], [vin, out, np.full(vin.size, 3.3)])
+    assert post.comparator(str(tmp_path))["offset_mv"] == pytest.approx(1e3 * offset, abs=0.01)
+
+
+def test_comparator_that_never_switches_fails(tmp_path):
+    vin = np.arange(-20e-3, 20.001e-3, 0.05e-3)
+    write_table(tmp_path / "comparator.dat", ["v-sweep", "v(out)", "v(avdd)"],
+                [vin, np.zeros(vin.size), np.full(vin.size, 3.3)])
+    with pytest.raises(measure.MeasureError):
+        post.comparator(str(tmp_path))
