@@ -8,8 +8,10 @@ MERGED  := build/extracted/master_merged.spice
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 CORNER_BENCHES := ac zout thd loop system powerup
 JOBS    ?= 8
+RUN     ?= build/signoff/excitationdriver
+MASTER_RUN ?= build/signoff/master
 
-.PHONY: all setup gmid typ corners mc layout layout-png test pytest signoff clean
+.PHONY: all setup gmid typ corners mc datasheet layout layout-png test pytest signoff clean
 
 all: cosim
 
@@ -35,6 +37,10 @@ mc: setup cosim $(MERGED)
 	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt,ss_cold --samples 64 -j $(JOBS) --out build/mc
 	$(SIGNOFF) sim runs/mc.toml dac comparator --corner tt,ss_cold --samples 64 -j $(JOBS) --out build/mc_blocks
 	$(PYTHON) scripts/mc_record.py build/mc build/mc_blocks doc tt,ss_cold 64
+
+# doc/datasheet.md from the last sign-off runs (RUN, MASTER_RUN) and the records in doc/
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py $(RUN) $(MASTER_RUN) doc/datasheet.md
 
 # the drawn master: gdstk composes the kit's PCells, then DRC, LVS and the extracted ac bench
 $(GDS): layout/master.py cells/master.spice | setup

@@ -1,0 +1,300 @@
+"""Write doc/datasheet.md from the last sign-off runs and the records in doc/.
+
+usage: datasheet.py DRIVER_RUN MASTER_RUN OUT_FILE
+"""
+
+import csv
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+CONFIG = "signoff/excitationdriver.toml"
+DOC = "doc"
+
+# what each bench simulates
+VIEWS = {
+    "ac": "extracted master",
+    "zout": "extracted master",
+    "thd": "extracted master",
+    "loop": "extracted master",
+    "system": "extracted master",
+    "powerup": "extracted master",
+    "model": "model beside the extracted master",
+    "logic": "RTL",
+    "flow": "routed logic",
+}
+
+# records that the datasheet quotes, with the make target that writes each
+RECORDS = {
+    "mc": ("mc.txt", "make mc"),
+    "cal": ("cal_yield.txt", "make cal"),
+    "model": ("model_sweeps.txt", "make model"),
+    "stress": ("stress_ff_cold.txt", "the stress bench of runs/review.toml at ff_cold"),
+}
+
+PLOTS = [
+    ("model_gain.png", "Load-current gain against frequency, transistors at each corner beside the model"),
+    ("model_phase.png", "Load-current phase against frequency, transistors at each corner beside the model"),
+    ("model_zout.png", "Output impedance against frequency, transistors at each corner beside the model"),
+    ("cal_trajectory.png", "Calibration at typical: trim code and dummy current against time"),
+    ("cal_yield.png", "DC load current before and after trim over the mismatch draws"),
+    ("master_layout.png", "The drawn master"),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+
+
+def read_rows(config):
+    """Every row of the configuration and its included limits, by name."""
+    rows, seen = {}, set()
+
+    def load(path):
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"cannot read {path}: {error}") from error
+        if "include" in data:
+            for included in [data["include"]] if isinstance(data["include"], str) else data["include"]:
+                load(included)
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    load(config)
+    return rows
+
+
+def read_table(path):
+    """Rows of a sign-off table.md, by their about text."""
+    table = {}
+    lines = [line for line in read_text(path).splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for needed in ("Row", "Limit", "Worst", "Unit", "Where", "Status"):
+        if needed not in header:
+            raise DatasheetError(f"{path}: no column {needed}")
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: a row has {len(cells)} cells, expected {len(header)}")
+        table[cells[0]] = dict(zip(header, cells))
+    return table
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) if parts else "none"
+
+
+def status_word(status):
+    if status.startswith("met"):
+        return "met"
+    if status.startswith("missed"):
+        return "missed"
+    if status.startswith("measured"):
+        return "printed"
+    return status
+
+
+def row_lines(rows, tables):
+    lines = ["| Parameter | Limit | Worst | Where | View | Bench | State |", "|---|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        bench = row["figure"].split(".")[0]
+        found = [table[row["about"]] for table in tables if row["about"] in table]
+        if not found:
+            raise DatasheetError(f"row {name} is in no sign-off table")
+        entry = found[0]
+        unit = row.get("unit", "")
+        worst = f"{entry['Worst']} {unit}".strip() if entry["Worst"] else "not measured"
+        view = VIEWS.get(bench, "extracted master" if bench == "master" else bench)
+        state = status_word(entry["Status"]) + (" (stretch)" if row.get("stretch") else "")
+        limit = f"{limit_text(row)} {unit}" if ("min" in row or "max" in row) else "none"
+        lines.append(f"| {row['about']} | {limit} | {worst} | {entry['Where']} | {view} | {bench} |"
+                     f" {state} |")
+    return lines
+
+
+def section(text, title):
+    """A level-two section of a markdown file, without its heading."""
+    match = re.search(rf"^## {re.escape(title)}\n(.*?)(?=^## |\Z)", text, re.S | re.M)
+    if not match:
+        raise DatasheetError(f"no section {title}")
+    return match.group(1).strip()
+
+
+def trajectory_plot(run, out):
+    """Trim code and dummy current against time, from the system bench at typical."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = ["time", "v(en)", "vdum", "rdum"] + [f"v(trim{k})" for k in range(5, -1, -1)]
+    data = measure.read_wrdata(os.path.join(run, "spec", "system", "tt", "system.dat"), names)
+    level = 0.5 * float(np.max(data["v(en)"]))
+    time = data["time"]
+
+    # codes read a quarter of a microsecond apart, clear of the clock edges where the bits move
+    grid = np.arange(10.125e-6, 72e-6, 0.25e-6)
+    code = np.zeros(grid.size)
+    for k in range(5, -1, -1):
+        code = 2 * code + (np.interp(grid, time, data[f"v(trim{k})"]) > level)
+    window = (time > 10e-6) & (time < 72e-6)
+    dummy = 1e6 * (data["vdum"] / data["rdum"])[window]
+    search = 1e6 * (data["vdum"] / data["rdum"])[(time > 20e-6) & (time < 72e-6)]
+    span = 1.1 * max(float(np.max(np.abs(search))), 1.0)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    upper.step(1e6 * grid, code, where="mid")
+    upper.set_ylabel("trim code")
+    lower.plot(1e6 * time[window], dummy)
+    lower.set_ylim(-span, span)
+    lower.set_ylabel("dummy current (uA)")
+    lower.set_xlabel("time (us)")
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def first_line_with(text, word, record):
+    for line in text.splitlines():
+        if word in line:
+            return line.strip()
+    raise DatasheetError(f"{record} holds no line with {word!r}")
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    driver_run, master_run, out = argv[1:]
+    try:
+        rows = read_rows(CONFIG)
+        tables = [read_table(os.path.join(driver_run, "spec", "table.md")),
+                  read_table(os.path.join(master_run, "spec", "table.md"))]
+        master_rows = read_rows("signoff/master.toml")
+        records = {key: read_text(os.path.join(DOC, name)) for key, (name, _) in RECORDS.items()}
+        readme = read_text("README.md")
+        ports = section(readme, "Ports")
+        trajectory_plot(driver_run, os.path.join(DOC, "cal_trajectory.png"))
+        for name, _ in PLOTS:
+            if not os.path.exists(os.path.join(DOC, name)):
+                raise DatasheetError(f"plot {name} is missing from {DOC}")
+        all_rows = dict(rows)
+        all_rows.update({f"master:{name}": row for name, row in master_rows.items()})
+        table = row_lines(all_rows, tables)
+        noise = first_line_with(records["model"], "noise", RECORDS["model"][0])
+        yield_line = first_line_with(records["cal"], "yield", RECORDS["cal"][0])
+        stress = records["stress"].splitlines()
+        if len(stress) < 3:
+            raise DatasheetError("the stress record holds no device")
+        gate = stress[2].split()
+    except (DatasheetError, measure.MeasureError, KeyError, IndexError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+
+    samples = rows["dc_current"]["samples"]
+    mc_text = records["mc"]
+    if "Failed runs:" not in mc_text or "\n\n" not in mc_text:
+        print("datasheet.py: doc/mc.txt has no summary", file=sys.stderr)
+        return 1
+    mc_lines = mc_text[mc_text.index("\n\n") + 2:].strip().splitlines()
+    text = f"""# Excitation driver datasheet
+
+Written by `scripts/datasheet.py` (`make datasheet`) from the sign-off runs in `{driver_run}` and
+`{master_run}` and from the records in `doc/`. Edit the generator, not this file.
+
+The excitation driver is a self-calibrating sinusoidal current source for one channel of an
+electrical impedance tomography chip on IHP SG13G2. It forces a differential drive voltage across a
+1 kohm sense resistor with a linear current loop, so 250 mV peak at the input gives 500 uA
+peak-to-peak in the electrodes, and at enable it trims its own DC output current to zero against a
+dummy load. The drawn core is the master amplifier with its output stage and sense resistor.
+
+## Ports
+
+{ports}
+
+The calibration logic `cal_sar` also takes the 1 MHz clock CLK and the enable EN on DVDD.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| AVDD | 3.0 to 3.6 V |
+| DVDD | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Load between ELP and ELN | 100 ohm to 1 kohm |
+| Drive frequency | 10 kHz to 500 kHz |
+| IBIAS | 10 uA into the chip |
+| CLK | 1 MHz |
+
+Sign-off runs four corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C and at 3.0 V and 105 C (with
+the passives at their worst case), and ff at 3.6 V and -40 C (passives at their best case). Rows
+with mismatch take {samples} fixed-seed samples at each corner.
+
+## Characteristics
+
+Each figure is the worst over the corners (and samples) that its row runs. The view says what was
+simulated. Every analog bench holds the extracted master (Magic's netlist with fingers merged) and
+the other cells as schematics with estimated wire loads, although sign-off labels those rows "on
+the schematic", because it counts a figure as extracted only when every cell is drawn.
+
+{chr(10).join(table)}
+
+## DC current before and after trim
+
+From `make mc` (`doc/mc.txt`), fixed-seed mismatch samples at each corner named:
+
+{chr(10).join("    " + line if line.strip() else "" for line in mc_lines)}
+
+Calibration yield from `make cal` (`doc/cal_yield.txt`), the model's trim search over many draws
+built from those records: {yield_line}
+
+## Output current noise
+
+{noise} This is an estimate from a `.noise` run of the driver in drive mode (`make model`,
+`doc/model_sweeps.txt`), because ngspice has no periodic noise analysis.
+
+## Reliability
+
+Gates that swing rail to rail see the full AVDD. At ff_cold (3.6 V) the largest |VGS| is
+{gate[2]} V, on {gate[0]}, from the stress bench recorded in `doc/stress_ff_cold.txt`, which is
+above the 3.3 V VGS maximum of the process specification. It should be read as a reliability limit
+of the IP at the top of its supply range. The 0.27 V dip of the level shifter's latch that makes
+the largest figure is open in `signoff/pending` (level-up-dip).
+
+## Plots
+
+""" + "\n\n".join(f"![{caption}]({name})\n\n{caption}." for name, caption in PLOTS) + "\n"
+    with open(out, "w") as handle:
+        handle.write(text)
+    print(f"datasheet.py: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
