@@ -109,11 +109,13 @@ master). Their sum, 1.55 mA, is within 2 % of the system bench's 1.58 mA.
 ## Operation
 
 While en or READY is low the logic holds the analog powered down with the electrodes and the dummy
-disconnected and the code at 100000. After release it clears PD and switches the dummy in on the
-first clock edge, waits 16 cycles for bias and loops to settle, then tries bits 5 down to 0, six
-cycles a bit. COMP is sampled by the first synchronizer flop four cycles after each trial code, and
-the decision and the next trial share one edge. The electrodes are switched in on edge 54 with done,
-and the dummy is switched out one edge later. The code is held until en falls.
+disconnected and the code at 100000. The reset takes effect at once when either falls, and is
+released through two flops of the clock, so a rising en that lands near a clock edge cannot split
+the first edge across the flops. On the third edge after en it clears PD and switches the dummy in,
+waits 16 cycles for bias and loops to settle, then tries bits 5 down to 0, six cycles a bit. COMP is
+sampled by the first synchronizer flop four cycles after each trial code, and the decision and the
+next trial share one edge. The electrodes are switched in on edge 56 with done, and the dummy is
+switched out one edge later. The code is held until en falls.
 
 ## Build and test
 
