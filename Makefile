@@ -5,8 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/master.gds
 MERGED  := build/extracted/master_merged.spice
+FLOW_GDS := build/flow/results/ihp-sg13g2/cal_sar/base/6_final.gds
 
-.PHONY: all setup gmid typ layout layout-png test pytest signoff clean
+.PHONY: all setup gmid typ layout layout-png flow flow-png test pytest signoff clean
 
 all: cosim
 
@@ -36,6 +37,16 @@ layout: setup $(GDS)
 
 layout-png: $(GDS)
 	$(PYTHON) layout/png.py $(GDS) doc/master_layout.png 640
+
+# cal_sar through the stock OpenROAD flow, from a clean build/flow every time
+flow:
+	$(PYTHON) flow/run.py
+
+$(FLOW_GDS): rtl/cal_sar.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) flow/run.py
+	$(PYTHON) flow/run.py
+
+flow-png: $(FLOW_GDS)
+	$(PYTHON) flow/png.py $(FLOW_GDS) doc/cal_sar_routed.png 560
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
