@@ -209,3 +209,13 @@ likeliest place to look. The shunt leaves the rows' figures where they were at t
 0.0290 uA, 500.28 uA peak-to-peak, 1.585 mA), but it adds charge at the fast nodes. The printed
 handover charge went from -0.33 to -0.49 pC and the common-mode error during the search from
 17.5 to 22.7 mV.
+
+Empty slack report from the logic's flow
+----------------------------------------
+
+The first run of the logic's flow wrote ``6_corner_slack.rpt`` with its four headings and no
+slack under any of them, and the flow still ended without an error. OpenROAD's
+``with_output_to_variable`` evaluates its body inside its own procedure and catches every error,
+so ``report_checks -scenes $corner`` failed there on an unknown variable and left nothing behind.
+``flow/corner_slack.tcl`` now builds the command with the corner already in it, and
+``flow/run.py`` fails on any section of the report that holds no slack.
