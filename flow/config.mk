@@ -1,4 +1,4 @@
-# cal_sar on ihp-sg13g2 at 1 MHz, for the stock OpenROAD flow (make -C $FLOW_HOME DESIGN_CONFIG=...)
+# cal_sar on ihp-sg13g2 at 1 MHz, for the stock OpenROAD flow
 
 FLOW_CONFIG_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR     := $(patsubst %/,%,$(dir $(FLOW_CONFIG_DIR)))
