@@ -166,7 +166,7 @@ Constraints
      - driven by ``sg13g2_buf_1``
    * - ``comp``, ``ready``
      - ``level_down``
-     - driven by ``sg13g2_inv_1``, which stands in for the level shifter's weaker HV inverter
+     - driven by ``sg13g2_inv_1``, which stands in for the level shifter's HV output inverter
    * - ``en``, ``ready``, ``comp``
      -
      - input delay 200 ns max, 0 ns min

@@ -7,7 +7,7 @@ create_clock -name clk -period $period [get_ports clk]
 
 # Drivers and loads
 # clk and en come through kit buffers. comp and ready come from level_down, whose output inverter
-# of HV devices is weaker than any kit cell, so the smallest kit inverter stands in for it.
+# is built of HV devices and has no Liberty view, so the smallest kit inverter stands in for it.
 set_driving_cell -lib_cell sg13g2_buf_1 [get_ports {clk en}]
 set_driving_cell -lib_cell sg13g2_inv_1 [get_ports {comp ready}]
 set_load 0.020 [all_outputs]
