@@ -288,7 +288,14 @@ These findings were raised against the plan for the drawn master, before it was 
        A slave Miller capacitor a decade low was tried first. It failed stability_slave at tt,
        ss_cold and ss_hot, but at ff_cold in drive the slave oscillated and the operating point
        could not be found, which is a crash rather than a catch. At a seventh of its value it
-       still met the row at ss_cold (53 deg). Met.
+       still met the row at ss_cold (53 deg). A second circuit fault, ``miller_cap_triple``,
+       enters the master's capacitor at G at three times its area. The layout script takes its
+       sizes from the master's netlist, and the fault's build redraws and re-extracts the master,
+       so the slip reaches every bench as a drawn one would. It fails row phase. On a patched
+       copy, ``signoff sim signoff/excitationdriver.toml ac --corner C --at rload=1000`` gave
+       5.92 deg (tt), 5.87 (ss_cold), 7.57 (ss_hot) and 4.69 (ff_cold) against the 4 deg row.
+       A trim DAC wiring estimate of 15 pF for 15 fF at LOADP was tried first. It reached only
+       3.72 deg at tt and 3.09 deg at ff_cold. Met.
    * - DR15
      - A master-alone bench would put an ideal VMID source where the slave stands and a bench
        current where the bias block stands.
