@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/master.gds
 MERGED  := build/extracted/master_merged.spice
 
-.PHONY: all setup gmid typ layout layout-png test pytest signoff clean
+.PHONY: all setup gmid typ layout layout-png logic test pytest signoff clean
 
 all: cosim
 
@@ -36,6 +36,10 @@ layout: setup $(GDS)
 
 layout-png: $(GDS)
 	$(PYTHON) layout/png.py $(GDS) doc/master_layout.png 640
+
+# RTL testbench and reset test in Icarus
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
