@@ -12,7 +12,7 @@ RUN     ?= build/signoff/excitationdriver
 MASTER_RUN ?= build/signoff/master
 FLOW_GDS := build/flow/results/ihp-sg13g2/cal_sar/base/6_final.gds
 
-.PHONY: all setup gmid typ corners mc datasheet layout layout-png flow flow-png test pytest signoff clean
+.PHONY: all setup gmid typ corners mc datasheet layout layout-png flow flow-png logic test pytest signoff clean
 
 all: cosim
 
@@ -67,6 +67,10 @@ $(FLOW_GDS): rtl/cal_sar.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*
 
 flow-png: $(FLOW_GDS)
 	$(PYTHON) flow/png.py $(FLOW_GDS) doc/cal_sar_routed.png 560
+
+# RTL testbench and reset test in Icarus
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
