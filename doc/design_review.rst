@@ -22,11 +22,13 @@ table are from the schematic unless a row names the extracted master.
      - high
      - Six cycles a bit. COMP passes two flops and is sampled four cycles after the trial code.
        The decision and the next trial share one edge, 54 cycles in all.
-     - The system bench prints cal_cycles (53.5 at every corner). Recorded run, once, outside CI:
+     - The system bench prints cal_cycles (53.5 at every corner, 55.5 since the reset release of
+       R3). Recorded run, once, outside CI:
        the system bench at ss_cold without mismatch, with 2.95 mV of DC offset at the drive input,
        which put the untrimmed current at 2.81 uA, on the boundary between codes 28 and 27 with the
        centring sink. The search chose code 28 and left 0.20 uA in the electrodes (0.38 uA in the
-       dummy). The logic bench that checks the sample spacing is not built.
+       dummy). The logic bench checks the spacing with a comparator that answers correctly only
+       around the fourth edge after each trial code (``doc/logic.rst``). Met.
    * - DR2
      - During the search the dummy carries up to 20 uA, so LOADP and LOADN swing by 0.3 V.
      - medium
@@ -107,6 +109,22 @@ table are from the schematic unless a row names the extracted master.
      - The loop bench injects in series with both sense pins at once: equal halves for the slave,
        read as a mean, and opposite halves for the master, read as a difference.
      - The loop bench, rows stability_master and stability_slave.
+
+   * - R3
+     - The reset from en and ready acted on every flop directly. An en that rose within a flop's
+       setup time of a clock edge could release some flops on that edge and others on the next,
+       so PD could fall while the sequence stayed in power-down, or the settle count could start
+       a cycle early.
+     - medium
+     - The reset is asserted at once and released through two flops of the clock, so every flop
+       leaves reset on the same edge. Done moves to the 56th edge after en (55.5 cycles against
+       the 80 of row cal_cycles). The system bench's post script reads edges 19 to 58, the clock
+       runs to edge 58 and the sine starts at 70 us. The powerup bench's wake model starts with
+       the synchroniser released, so it still wakes in the worst state.
+     - ``signoff sim signoff/excitationdriver.toml system --corner tt``, extracted master: 55.50
+       cycles, 0.029 uA, 500.28 uA peak-to-peak. Row logic_bench checks done on edge 56, drive
+       on edge 56 before cal opens on edge 57, and the reset values 1 ns after en or READY falls
+       (0 failures). The powerup bench at tt: 0.014 uA. Met.
 
 Review of the first cut
 -----------------------
