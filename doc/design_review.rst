@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Findings DR1 to DR10
 come from that review. Findings R1 and R2 come from a second reading of the plan and the
-specification, in which nothing was simulated. Each row gives the failing case, its severity, the
+specification, in which nothing was simulated, and R3 from the review of the drawn core's plan. Each row gives the failing case, its severity, the
 fix (or the reason for none), the test or run that covers it and its state. Figures in this first
 table are from the schematic unless a row names the extracted master.
 
