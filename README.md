@@ -139,6 +139,18 @@ make test    # builds everything, runs the project's own tests, then signoff run
 ```
 
 `make layout` draws the master and runs its sign-off (`signoff/master.toml`), and `make layout-png`
-redraws its picture in `doc/`. `make flow` takes the calibration logic through the stock OpenROAD
-flow and prints its routing violations and worst slack (`doc/flow.rst`), and `make flow-png` redraws
-the routed logic in `doc/`. `make gmid` regenerates the gm/ID, intrinsic gain and fT tables in `doc/gmid/`.
+redraws its picture in `doc/`. `make logic` runs the logic's testbench and reset test in Icarus
+(`doc/logic.rst`). `make flow` takes the calibration logic through the stock OpenROAD flow and
+prints its routing violations and worst slack (`doc/flow.rst`), and `make flow-png` redraws the
+routed logic in `doc/`. `make gmid` regenerates the gm/ID, intrinsic gain and fT tables in
+`doc/gmid/`.
+
+The long records stay out of CI and are committed in `doc/`, each naming its generator and run:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make corners` | every bench at every locked corner, nominal devices | `doc/corners.txt` |
+| `make mc` | the system bench with 64 fixed-seed mismatch samples at tt and ss_cold, and the trim DAC and comparator (`runs/mc.toml`) with the same samples | `doc/mc.txt`, `doc/mc_*.csv` |
+| `make model` | the model's sweeps from 1 kHz to 10 MHz beside the transistors, and the output current noise | `doc/model_sweeps.txt` and plots |
+| `make cal` | the calibration yield over 10,000 draws, built from the records of `make mc` | `doc/cal_yield.txt` and a plot |
+| `make datasheet` | the datasheet from the last sign-off runs and these records | `doc/datasheet.md` |
