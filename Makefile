@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/master.gds
 MERGED  := build/extracted/master_merged.spice
 
-.PHONY: all setup gmid typ layout layout-png test pytest signoff clean
+.PHONY: all setup gmid typ layout layout-png test pytest signoff clean model cal
 
 all: cosim
 
@@ -36,6 +36,20 @@ layout: setup $(GDS)
 
 layout-png: $(GDS)
 	$(PYTHON) layout/png.py $(GDS) doc/master_layout.png 640
+
+# the model beside the transistors at each corner, one run at a time
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+model: setup cosim $(MERGED)
+	@for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim signoff/excitationdriver.toml model --corner $$corner --out build/model_$$corner || exit 1; \
+		$(SIGNOFF) sim signoff/excitationdriver.toml noise --corner $$corner --out build/noise_$$corner || exit 1; \
+	done
+	$(PYTHON) model/sweeps.py doc/model_sweeps.txt doc/model build $(MODEL_CORNERS)
+
+# calibration yield from the mismatch records of make mc
+cal: setup
+	$(PYTHON) model/cal.py doc/mc_system.csv doc/mc_dac.csv doc/mc_comparator.csv doc/cal_yield.txt doc/cal_yield.png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
