@@ -66,7 +66,7 @@ def main(argv):
         corners = sorted({row["corner"] for row in system})
         rng = np.random.default_rng(SEED)
         results = {corner: draw(*corner_inputs(system, dac, comparator, corner), rng) for corner in corners}
-    except records.RecordError as error:
+    except (records.RecordError, ValueError) as error:
         print(f"cal.py: {error}", file=sys.stderr)
         return 1
 

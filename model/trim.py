@@ -18,7 +18,10 @@ def search(pretrim, dac, comparator_offset, half_unit):
     dac = np.asarray(dac, dtype=float)
     if dac.shape != (1 << BITS,):
         raise ValueError(f"the DAC table has {dac.size} codes, expected {1 << BITS}")
-    rising = dac[-1] > dac[0]
+    # The centring sink lowers the dummy current, which centres the residual only when the DAC
+    # adds current as the code rises.
+    if not dac[-1] > dac[0]:
+        raise ValueError("the DAC table must rise with the code for the centring sink to centre")
 
     code = 0
     for bit in range(BITS - 1, -1, -1):
@@ -26,7 +29,7 @@ def search(pretrim, dac, comparator_offset, half_unit):
         dummy = pretrim + dac[trial] - dac[MIDSCALE] - half_unit
         high = dummy + comparator_offset > 0
         # keep the bit while the dummy still asks for the current it adds
-        if high != rising:
+        if not high:
             code = trial
     return code
 
