@@ -209,3 +209,12 @@ likeliest place to look. The shunt leaves the rows' figures where they were at t
 0.0290 uA, 500.28 uA peak-to-peak, 1.585 mA), but it adds charge at the fast nodes. The printed
 handover charge went from -0.33 to -0.49 pC and the common-mode error during the search from
 17.5 to 22.7 mV.
+
+Model output impedance a third too high
+---------------------------------------
+
+The first model of the output impedance put the whole shunt at LOADP and read 35.7 Mohm at 10 kHz
+and tt, against 23.0 Mohm from the transistors (extracted master, model bench at tt). The test
+source between the electrodes also charges the ELN pad, because the slave drives LOADN behind the
+open side of S_E and not ELN itself. The load-node bench now reads the ELN pad's own current, and
+the model adds it beside the LOADP shunt. The model then read 23.1 Mohm.
