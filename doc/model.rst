@@ -187,7 +187,7 @@ run takes the operating point with the sine at zero. The run uses the sparse sol
 breaks ``.noise``. The post script stops the run when Rs contributes less than half of its own
 thermal noise, which would mean that the poly resistors make no noise. At tt (``signoff sim
 signoff/excitationdriver.toml noise --corner tt``) the noise is 63.8 pA/rtHz at 100 kHz, of which
-Rs gives 5.8 pA/rtHz (its thermal noise alone is 4.1 pA/rtHz), and 39.8 nA rms from 10 kHz to
+Rs gives 5.8 pA/rtHz (its thermal noise alone is 4.1 pA/rtHz), and 43.3 nA rms from 10 kHz to
 500 kHz.
 
 Calibration yield

@@ -54,6 +54,15 @@ def read_ascii_raw(path):
     return names, table
 
 
+def band_rms(freq, density, low, high):
+    """RMS over a band, the density interpolated in log frequency so the band edges count in full."""
+    if not freq[0] <= low < high <= freq[-1]:
+        raise NoiseError(f"the band {low:g} to {high:g} Hz lies outside the sweep")
+    grid = np.logspace(np.log10(low), np.log10(high), 2001)
+    power = np.interp(np.log(grid), np.log(freq), density ** 2)
+    return math.sqrt(float(np.trapezoid(power, grid)))
+
+
 def figures(folder):
     names, table = read_ascii_raw(os.path.join(folder, "noise.raw"))
     if names[0] != "frequency" or "onoise_spectrum" not in names:
@@ -72,8 +81,7 @@ def figures(folder):
     thermal = math.sqrt(4 * BOLTZMANN * temperature / R_LOAD)
 
     k = int(np.argmin(np.abs(np.log(freq / 100e3))))
-    band = (freq >= BAND[0]) & (freq <= BAND[1])
-    rms = math.sqrt(float(np.trapezoid(current[band] ** 2, freq[band])))
+    rms = band_rms(freq, current, *BAND)
     with open(os.path.join(folder, "noise.csv"), "w") as handle:
         handle.write("frequency_hz,inoise_pa_rthz,inoise_rs_pa_rthz\n")
         for j in range(len(freq)):

@@ -11,6 +11,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import noise as noise_model  # noqa: E402
+
 COLUMNS = ["frequency_hz", "gain_model_ms", "gain_transistors_ms", "phase_model_deg", "phase_transistors_deg",
            "zout_model_ohm", "zout_transistors_ohm"]
 # rows of the text record, one a decade and the band edges
@@ -93,10 +96,9 @@ def main(argv):
                   f"{'corner':<9}{'at 100 kHz pA/rtHz':>20}{'of it Rs':>10}{'10 to 500 kHz nA rms':>22}"]
         for corner, (freq, total, own) in noise.items():
             k = nearest(freq, 100e3)
-            band = (freq >= 10e3) & (freq <= 500e3)
-            rms = 1e3 * np.sqrt(np.trapezoid(total[band] ** 2, freq[band]))
+            rms = noise_model.band_rms(freq, total, 10e3, 500e3) / 1e3
             lines.append(f"{corner:<9}{total[k]:>20.2f}{own[k]:>10.2f}{rms:>22.2f}")
-    except SweepError as error:
+    except (SweepError, noise_model.NoiseError) as error:
         print(f"sweeps.py: {error}", file=sys.stderr)
         return 1
 

@@ -197,3 +197,67 @@ def test_cal_without_records_fails(tmp_path):
     result = run_cal(tmp_path, str(tmp_path / "mc_system.csv"))
     assert result.returncode != 0 and "cannot read" in result.stderr
     assert not (tmp_path / "cal.txt").exists()
+
+
+# model bench
+
+def run_bench(tmp_path, header):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_CORNER="tt")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    return subprocess.run([sys.executable, os.path.join(ROOT, "model", "bench.py")], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_bench_fails_when_a_simulation_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n")
+    result = run_bench(tmp_path, header)
+    assert result.returncode != 0
+    assert "ngspice failed on master.sp" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_bench_fails_outside_signoff(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "bench.py")], cwd=ROOT,
+                            env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")},
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+# noise
+
+def write_noise_raw(path, rs_density):
+    freq = [1e3, 1e4, 1e5, 1e6]
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real", "No. Variables: 3",
+             "No. Points: 4", "Variables:", "\t0\tfrequency\tfrequency grid=3",
+             "\t1\tonoise_spectrum\tvoltage-density",
+             "\t2\tonoise_n.xdut.xcore.xmast.x5.nr1_body thermal noise\tvoltage-density", "Values:"]
+    for k, f in enumerate(freq):
+        lines += [f" {k}\t{f:e}", f"\t{64e-9:e}", f"\t{rs_density:e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_from_a_known_spectrum(tmp_path):
+    import noise
+    write_noise_raw(tmp_path / "noise.raw", 6e-9)
+    values = noise.figures(tmp_path)
+    assert values["inoise_100k_pa"] == pytest.approx(64.0)
+    assert values["inoise_rs_100k_pa"] == pytest.approx(6.0)
+    assert values["inoise_rms_na"] == pytest.approx(64e-3 * math.sqrt(490e3), rel=1e-6)
+
+
+def test_noiseless_poly_resistor_fails(tmp_path):
+    write_noise_raw(tmp_path / "noise.raw", 1e-12)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "noise.py"), str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "noiseless" in result.stderr
+
+
+def test_truncated_noise_raw_fails(tmp_path):
+    import noise
+    write_noise_raw(tmp_path / "noise.raw", 6e-9)
+    text = (tmp_path / "noise.raw").read_text().splitlines()
+    (tmp_path / "noise.raw").write_text("\n".join(text[:-2]) + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.figures(tmp_path)

@@ -129,5 +129,7 @@ make typ     # the system bench at typical, printing its figures
 make test    # builds everything, runs the project's own tests, then signoff run on each configuration
 ```
 
-`make layout` draws the master and runs its sign-off (`signoff/master.toml`), and `make layout-png`
+`make model` runs the driver's model beside the transistors at each corner and gathers the sweeps,
+the plots and the output current noise in `doc/`, and `make cal` computes the calibration yield
+from the mismatch records of `make mc` (see `doc/model.rst`). `make layout` draws the master and runs its sign-off (`signoff/master.toml`), and `make layout-png`
 redraws its picture in `doc/`. `make gmid` regenerates the gm/ID, intrinsic gain and fT tables in `doc/gmid/`.
