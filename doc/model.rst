@@ -104,8 +104,8 @@ voltage) and r_node.
      - 0.97 pF, 556 ohm
      - 0.92 pF, 588 ohm
 
-C_sense comes out negative because the sense pair's sources follow its gates, and the fold node
-feeds back through the gate-drain capacitance. The parameter file of each run is
+C_sense comes out negative at every corner, about -0.1 pF, and is taken as measured. It is a small
+correction to C_sh. The parameter file of each run is
 ``model_params.txt`` in the run folder, and a missing or unreadable parameter stops the bench.
 
 Agreement

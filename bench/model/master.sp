@@ -22,8 +22,8 @@ VLP LOADP LD 0
 RLD LD MID 500
 VMID MID 0 {0.42*vdd}
 
-* Current into G goes through a top-level node named as the extracted net, which ngspice joins
-* to the subcircuit's own net because @m probes fail on the renumbered devices.
+* The current into G enters through a top-level node named xm.g, which ngspice joins to the
+* master's own net. Device probes (@m) fail on the extracted netlist's renumbered devices.
 IG 0 xm.g dc 0 ac 0
 IO 0 OUTP dc 0 ac 0
 
