@@ -6,13 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/master.gds
 MERGED  := build/extracted/master_merged.spice
 CORNERS := tt,ss_cold,ss_hot,ff_cold
-CORNER_BENCHES := ac zout thd loop system powerup
+CORNER_BENCHES := ac zout thd loop system powerup model
 JOBS    ?= 8
 RUN     ?= build/signoff/excitationdriver
 MASTER_RUN ?= build/signoff/master
 FLOW_GDS := build/flow/results/ihp-sg13g2/cal_sar/base/6_final.gds
 
-.PHONY: all setup gmid typ corners mc datasheet layout layout-png flow flow-png logic test pytest signoff clean
+.PHONY: all setup gmid typ corners mc model cal datasheet layout layout-png flow flow-png logic test pytest signoff clean
 
 all: cosim
 
@@ -71,6 +71,20 @@ flow-png: $(FLOW_GDS)
 # RTL testbench and reset test in Icarus
 logic:
 	$(PYTHON) scripts/logic_bench.py
+
+# the model beside the transistors at each corner, one run at a time
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+model: setup cosim $(MERGED)
+	@for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim signoff/excitationdriver.toml model --corner $$corner --out build/model_$$corner || exit 1; \
+		$(SIGNOFF) sim signoff/excitationdriver.toml noise --corner $$corner --out build/noise_$$corner || exit 1; \
+	done
+	$(PYTHON) model/sweeps.py doc/model_sweeps.txt doc/model build $(MODEL_CORNERS)
+
+# calibration yield from the mismatch records of make mc
+cal: setup
+	$(PYTHON) model/cal.py doc/mc_system.csv doc/mc_dac.csv doc/mc_comparator.csv doc/cal_yield.txt doc/cal_yield.png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

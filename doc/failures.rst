@@ -219,3 +219,12 @@ slack under any of them, and the flow still ended without an error. OpenROAD's
 so ``report_checks -scenes $corner`` failed there on an unknown variable and left nothing behind.
 ``flow/corner_slack.tcl`` now builds the command with the corner already in it, and
 ``flow/run.py`` fails on any section of the report that holds no slack.
+
+Model output impedance a third too high
+---------------------------------------
+
+The first model of the output impedance put the whole shunt at LOADP and read 35.7 Mohm at 10 kHz
+and tt, against 23.0 Mohm from the transistors (extracted master, model bench at tt). The test
+source between the electrodes also charges the ELN pad, because the slave drives LOADN behind the
+open side of S_E and not ELN itself. The load-node bench now reads the ELN pad's own current, and
+the model adds it beside the LOADP shunt. The model then read 23.1 Mohm.

@@ -154,3 +154,5 @@ The long records stay out of CI and are committed in `doc/`, each naming its gen
 | `make model` | the model's sweeps from 1 kHz to 10 MHz beside the transistors, and the output current noise | `doc/model_sweeps.txt` and plots |
 | `make cal` | the calibration yield over 10,000 draws, built from the records of `make mc` | `doc/cal_yield.txt` and a plot |
 | `make datasheet` | the datasheet from the last sign-off runs and these records | `doc/datasheet.md` |
+
+The model and its agreement with the transistors are described in `doc/model.rst`.
