@@ -39,10 +39,10 @@ RECORDS = {
 }
 
 PLOTS = [
-    ("model_gain.png", "Load-current gain against frequency, transistors at each corner beside the model"),
-    ("model_phase.png", "Load-current phase against frequency, transistors at each corner beside the model"),
+    ("model_gain.png", "Load-current gain and phase against frequency, transistors at each corner beside the model"),
     ("model_zout.png", "Output impedance against frequency, transistors at each corner beside the model"),
     ("cal_trajectory.png", "Calibration at typical: trim code and dummy current against time"),
+    ("cal_sar_routed.png", "The calibration logic after the stock OpenROAD flow"),
     ("cal_yield.png", "DC load current before and after trim over the mismatch draws"),
     ("master_layout.png", "The drawn master"),
 ]
@@ -180,11 +180,20 @@ def trajectory_plot(run, out):
     plt.close(figure)
 
 
-def first_line_with(text, word, record):
-    for line in text.splitlines():
-        if word in line:
-            return line.strip()
-    raise DatasheetError(f"{record} holds no line with {word!r}")
+def table_after(text, heading, record):
+    """The block of lines that starts with a heading line, up to the next blank line."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(heading):
+            block = []
+            for row in lines[index:]:
+                if not row.strip():
+                    break
+                block.append(row.rstrip())
+            if len(block) < 2:
+                raise DatasheetError(f"{record}: the table under {heading!r} is empty")
+            return block
+    raise DatasheetError(f"{record} holds no table headed {heading!r}")
 
 
 def main(argv):
@@ -207,8 +216,8 @@ def main(argv):
         all_rows = dict(rows)
         all_rows.update({f"master:{name}": row for name, row in master_rows.items()})
         table = row_lines(all_rows, tables)
-        noise = first_line_with(records["model"], "noise", RECORDS["model"][0])
-        yield_line = first_line_with(records["cal"], "yield", RECORDS["cal"][0])
+        noise = table_after(records["model"], "corner     at 100 kHz", RECORDS["model"][0])
+        cal_table = table_after(records["cal"], "corner       yield", RECORDS["cal"][0])
         stress = records["stress"].splitlines()
         if len(stress) < 3:
             raise DatasheetError("the stress record holds no device")
@@ -271,13 +280,20 @@ From `make mc` (`doc/mc.txt`), fixed-seed mismatch samples at each corner named:
 
 {chr(10).join("    " + line if line.strip() else "" for line in mc_lines)}
 
-Calibration yield from `make cal` (`doc/cal_yield.txt`), the model's trim search over many draws
-built from those records: {yield_line}
+The calibration yield from `make cal` (`doc/cal_yield.txt`) runs the model's trim search over
+10,000 draws at each corner, with the untrimmed current, the shift from calibration to drive and the
+comparator offset drawn from normal fits to those samples and the DAC curves taken from the sampled
+ones. Yield is the share of draws that end with at most 1.5 uA in drive:
+
+{chr(10).join("    " + line for line in cal_table)}
 
 ## Output current noise
 
-{noise} This is an estimate from a `.noise` run of the driver in drive mode (`make model`,
-`doc/model_sweeps.txt`), because ngspice has no periodic noise analysis.
+The load current's noise into 1 kohm is an estimate from a `.noise` run of the driver about its
+operating point with the drive at zero (`make model`, `doc/model_sweeps.txt`), because ngspice has
+no periodic noise analysis. "Of it Rs" is the part that comes from the master's sense resistor.
+
+{chr(10).join("    " + line for line in noise)}
 
 ## Reliability
 

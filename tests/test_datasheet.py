@@ -19,8 +19,8 @@ def fake_project(tmp_path):
     for name, _ in datasheet.PLOTS:
         (doc / name).write_bytes(b"png")
     (doc / "mc.txt").write_text("Mismatch records.\n\ntt:\n  system, 2 samples: trim codes 30 to 33\n\nFailed runs: 0\n")
-    (doc / "cal_yield.txt").write_text("calibration yield 99.5 % of 10000 draws\n")
-    (doc / "model_sweeps.txt").write_text("output current noise 2.0 nA/rtHz at 100 kHz\n")
+    (doc / "cal_yield.txt").write_text("Calibration yield.\n\ncorner       yield %  worst uA\ntt             99.5     2.0\n\n")
+    (doc / "model_sweeps.txt").write_text("Sweeps.\n\ncorner     at 100 kHz pA/rtHz\ntt                      2000.0\n")
     (doc / "stress_ff_cold.txt").write_text("Stress bench at ff_cold.\nheader\nxdut.xm1 pmos 3.700 1.0 3.6 1.0 0.0\n")
 
     for run, config in (("driver", "signoff/excitationdriver.toml"), ("master", "signoff/master.toml")):
@@ -55,9 +55,9 @@ def test_datasheet_quotes_the_tables_and_records(tmp_path):
         os.chdir(here)
     assert "| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.5 uA | tt |" in text
     assert "master_layout.png" in text
-    assert "2.0 nA/rtHz" in text
+    assert "2000.0" in text
     assert "3.700 V, on xdut.xm1" in text
-    assert "99.5 %" in text
+    assert "tt             99.5     2.0" in text
 
 
 @pytest.mark.parametrize("missing", ["doc/cal_yield.txt", "driver/spec/table.md", "doc/master_layout.png",
