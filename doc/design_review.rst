@@ -314,6 +314,17 @@ These findings were raised against the plan for the drawn master, before it was 
        5.92 deg (tt), 5.87 (ss_cold), 7.57 (ss_hot) and 4.69 (ff_cold) against the 4 deg row.
        A trim DAC wiring estimate of 15 pF for 15 fF at LOADP was tried first. It reached only
        3.72 deg at tt and 3.09 deg at ff_cold. Met.
+   * - DR14
+     - The 500 kHz to 10 kHz amplitude ratio is 0.99974 at ss_hot, so a model with infinite loop
+       gain, or a single-pole model that predicts 8.2 deg of phase, would still agree within the
+       1 % of row model_agreement. That row cannot fail on its own.
+     - medium
+     - The model bench also prints the phase at 500 kHz from the model and from the transistors,
+       and the project's own row model_phase holds them within 0.3 deg at every corner.
+     - ``signoff sim signoff/excitationdriver.toml model --corner C``, extracted master: ratio
+       error 0.018 % (tt), 0.026 (ss_cold), 0.022 (ss_hot), 0.013 (ff_cold), and phase 2.206
+       against 2.204 deg (tt), 2.170 against 2.172 (ss_cold), 2.779 against 2.781 (ss_hot), 1.778
+       against 1.774 (ff_cold), so the phase error is 0.004 deg at most (``doc/model.rst``). Met.
    * - DR15
      - A master-alone bench would put an ideal VMID source where the slave stands and a bench
        current where the bias block stands.
