@@ -56,7 +56,7 @@ layout: setup $(GDS)
 	$(SIGNOFF) run signoff/master.toml
 
 layout-png: $(GDS)
-	$(PYTHON) layout/png.py $(GDS) doc/master_layout.png 640
+	$(PYTHON) layout/png.py $(GDS) doc/master_layout.png 640 master
 
 # cal_sar through the stock OpenROAD flow, from a clean build/flow every time
 flow:
@@ -66,7 +66,7 @@ $(FLOW_GDS): rtl/cal_sar.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*
 	$(PYTHON) flow/run.py
 
 flow-png: $(FLOW_GDS)
-	$(PYTHON) flow/png.py $(FLOW_GDS) doc/cal_sar_routed.png 560
+	$(PYTHON) layout/png.py $(FLOW_GDS) doc/cal_sar_routed.png 560 routed
 
 # RTL testbench and reset test in Icarus
 logic:

@@ -12,7 +12,7 @@ simulate the RTL as a Verilator model, so the routed layout is not part of any a
 
 The picture shows the routed block with its cells, Metal1 to Metal5 and the vias. The supply ring
 and stripes on TopMetal1 and TopMetal2 are left out. It is drawn from the flow's ``6_final.gds`` by
-``flow/png.py`` (``make flow-png``).
+``layout/png.py`` (``make flow-png``).
 
 Running the flow
 ----------------

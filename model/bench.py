@@ -112,12 +112,7 @@ def main():
     except (BenchError, measure.MeasureError, params.ParameterError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"model bench: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(figures, "model bench")
 
 
 if __name__ == "__main__":

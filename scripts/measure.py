@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -38,6 +39,17 @@ def read_wrdata(path, columns):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     return {name: table[:, names.index(name)] for name in columns}
+
+
+def print_figures(figures, source):
+    """Print each figure as name = value for sign-off, or fail on one that is not finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{source}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def _value_at(x, y, at):

@@ -248,12 +248,7 @@ def main(argv):
     except measure.MeasureError as error:
         print(f"post.py {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"post.py {argv[1]}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(figures, f"post.py {argv[1]}")
 
 
 if __name__ == "__main__":

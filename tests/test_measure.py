@@ -476,3 +476,10 @@ def test_comparator_that_never_switches_fails(tmp_path):
                 [vin, np.zeros(vin.size), np.full(vin.size, 3.3)])
     with pytest.raises(measure.MeasureError):
         post.comparator(str(tmp_path))
+
+
+def test_figures_with_a_nan_print_nothing_and_fail(capsys):
+    assert measure.print_figures({"a_ua": 1.5, "b_ua": float("nan")}, "test") == 1
+    assert capsys.readouterr().out == ""
+    assert measure.print_figures({"a_ua": 1.5, "b_ua": -2.25}, "test") == 0
+    assert capsys.readouterr().out == "a_ua = 1.5\nb_ua = -2.25\n"
