@@ -77,7 +77,7 @@ time and 17,761 s of CPU), over its 30 minute budget, 37 minutes of it in the dr
 The same benches at the crossings the ranges allow (fast and hot at 3.0 V, and the passives
 against the transistors) are in `doc/crossings.rst`, run once outside CI with `runs/review.toml`.
 The review of the first cut and its repairs are in `doc/design_review.rst`.
-The calibration logic is verified in RTL by a testbench and a reset test in Icarus (`doc/logic.rst`),
+The calibration logic is checked in RTL by a testbench and a reset test in Icarus (`doc/logic.rst`),
 with no failed check and no unknown output (`signoff sim signoff/excitationdriver.toml logic --corner tt`).
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
