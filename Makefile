@@ -29,13 +29,16 @@ typ: setup cosim $(MERGED)
 	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt --samples 0
 
 # every bench at every locked corner with nominal devices, tabled in doc/
+# --corner also puts the typical-only rows (drive_typ, supply_current) to the other corners, where
+# signoff sim reports them missed and exits non-zero, so make goes on to the table. Runs that
+# printed nothing are listed there as failed.
 corners: setup cosim $(MERGED)
-	$(SIGNOFF) sim signoff/excitationdriver.toml $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
+	-$(SIGNOFF) sim signoff/excitationdriver.toml $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
 	$(PYTHON) scripts/corners.py build/corners doc/corners.txt $(CORNERS)
 
 # 64 fixed-seed mismatch samples at typical and at the headroom corner, recorded in doc/
 mc: setup cosim $(MERGED)
-	$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt,ss_cold --samples 64 -j $(JOBS) --out build/mc
+	-$(SIGNOFF) sim signoff/excitationdriver.toml system --corner tt,ss_cold --samples 64 -j $(JOBS) --out build/mc
 	$(SIGNOFF) sim runs/mc.toml dac comparator --corner tt,ss_cold --samples 64 -j $(JOBS) --out build/mc_blocks
 	$(PYTHON) scripts/mc_record.py build/mc build/mc_blocks doc tt,ss_cold 64
 

@@ -16,7 +16,7 @@ class RecordError(Exception):
 
 def read_figures(folder):
     """Figures printed by a run: its post script's log, or a command bench's own output."""
-    for name in ("post.log", "run.log"):
+    for name in ("post.log", "command.log"):
         path = os.path.join(folder, name)
         if not os.path.exists(path):
             continue
@@ -86,8 +86,8 @@ def main(argv):
 
     width = max(len(f"{bench}.{name} {settings}".strip()) for bench, name, settings in table)
     with open(out, "w") as handle:
-        handle.write(f"Every bench at every locked corner, nominal devices. Written by scripts/corners.py (make corners)\n"
-                     f"from `signoff sim signoff/excitationdriver.toml ... --samples 0`, run folder {run}.\n"
+        handle.write(f"Every bench at every locked corner, nominal devices. Written by scripts/corners.py from the runs\n"
+                     f"of `make corners` (`signoff sim signoff/excitationdriver.toml BENCHES --samples 0`) in {run}.\n"
                      f"The master is the extracted layout, every other cell its schematic. A dash is a figure that\n"
                      f"the bench does not print there.\n\n")
         handle.write(f"{'figure':<{width}}" + "".join(f"{corner:>12}" for corner in corners) + "\n")
