@@ -128,11 +128,15 @@ def row_lines(rows, tables):
             raise DatasheetError(f"row {name} is in no sign-off table")
         entry = found[0]
         unit = row.get("unit", "")
-        worst = f"{entry['Worst']} {unit}".strip() if entry["Worst"] else "not measured"
+        # a row with no limit has no worst side, so its largest value is quoted
+        bounded = "min" in row or "max" in row
+        value = entry["Worst"] if bounded else entry.get("Greatest", "")
+        where = entry["Where"] if bounded else "largest"
+        worst = f"{value} {unit}".strip() if value else "not measured"
         view = VIEWS.get(bench, "extracted master" if bench == "master" else bench)
         state = status_word(entry["Status"]) + (" (stretch)" if row.get("stretch") else "")
         limit = f"{limit_text(row)} {unit}" if ("min" in row or "max" in row) else "none"
-        lines.append(f"| {row['about']} | {limit} | {worst} | {entry['Where']} | {view} | {bench} |"
+        lines.append(f"| {row['about']} | {limit} | {worst} | {where} | {view} | {bench} |"
                      f" {state} |")
     return lines
 

@@ -54,6 +54,7 @@ def test_datasheet_quotes_the_tables_and_records(tmp_path):
     finally:
         os.chdir(here)
     assert "| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.5 uA | tt |" in text
+    assert "| DC load current before calibration, magnitude, with mismatch | none | 1 uA | largest |" in text
     assert "master_layout.png" in text
     assert "2000.0" in text
     assert "3.700 V, on xdut.xm1" in text

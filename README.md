@@ -38,7 +38,7 @@ The master is drawn (`layout/master.py`, see `doc/layout.rst`), and every figure
 the extracted master: Magic's netlist of its layout with the fingers of each device merged, and the
 other cells as schematics with estimated wire loads. Each figure is the worst over the four locked
 corners (tt; ss at -40 C and 105 C with 3.0 V; ff at -40 C with 3.6 V) from one run of `make test`
-on a clean clone, that is `signoff run signoff/excitationdriver.toml` and, for the master's own
+on a clean clone of the commit before the datasheet's (both configurations ended SIGNOFF PASS), that is `signoff run signoff/excitationdriver.toml` and, for the master's own
 row, `signoff run signoff/master.toml`. Rows with mismatch take 8 fixed-seed samples at each
 corner. Note that sign-off prints these rows as "met on the schematic" and writes
 `netlist=schematic` in `spec/values.csv`, because it counts a figure as extracted only when every
@@ -47,7 +47,7 @@ cell of the bench is drawn. The deck it simulates holds the extracted master all
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
 | DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.43 uA | ss_cold, sample 7 | system |
-| Calibration cycles, enable to done | at most 80 | 53.5 | every corner | system |
+| Calibration cycles, enable to done | at most 80 | 55.5 | every corner | system |
 | Load current peak-to-peak, typical | 490 to 510 uA | 500.3 uA | tt | system |
 | Load current peak-to-peak | 440 to 570 uA | 449.2 uA and 559.2 uA | ss_hot and ff_cold | system |
 | AVDD supply current, typical | at most 2.2 mA | 1.58 mA | tt | system |
@@ -60,7 +60,11 @@ cell of the bench is drawn. The deck it simulates holds the extracted master all
 | Catch device below threshold, 100 ohm and 1 kohm (own row) | at least 100 mV | 390 mV | ss_cold, 1 kohm | thd |
 | Master phase margin, drive and calibration | at least 45 deg | 75.6 deg | ff_cold, drive, 1 kohm | loop |
 | Slave phase margin, drive and calibration | at least 45 deg | 81.5 deg | ff_cold, drive, 1 kohm | loop |
-| Peak electrode current at power-up | at most 1 uA | 0.021 uA | ff_cold | powerup |
+| Peak electrode current at power-up | at most 1 uA | 0.022 uA | ff_cold | powerup |
+| Model against transistors, 500 kHz to 10 kHz amplitude ratio | at most 1 % | 0.026 % | ss_cold | model |
+| Model against transistors, phase at 500 kHz (own row) | at most 0.3 deg | 0.0037 deg | ff_cold | model |
+| Failed checks of the logic testbench, and unknown outputs after reset | 0 and 0 | 0 and 0 | RTL | logic |
+| Routing violations, worst setup and hold slack of the logic | 0, at least 0 ns, at least 0 ns | 0, 799.06 ns, 0.12 ns | slow and fast | flow |
 | Output impedance at 500 kHz (stretch) | at least 200 kohm | 459 kohm | ff_cold | zout |
 | Load common mode at 100 kHz (stretch) | at most 10 mV | 9.15 mV | ss_cold | thd |
 | DC load current before calibration (printed), largest of the 32 samples | none | 11.5 uA | ff_cold, sample 6 | system |
@@ -70,10 +74,24 @@ slack and 0.12 ns of hold slack, the worst over its slow and fast corners with a
 (`signoff sim signoff/excitationdriver.toml flow --corner tt`, from the flow's routed and extracted
 logic, see `doc/flow.rst`).
 
-The trim codes of the 32 mismatch samples span 24 to 51, inside the 0 to 63 range. The system
-bench takes about 296 s of one core at tt with the machine loaded, against its 90 s budget (see
-`signoff/pending`). A whole CI run on a clean clone took 39 minutes on 8 cores (2,344 s of wall
-time and 17,761 s of CPU), over its 30 minute budget, 37 minutes of it in the driver's spec check.
+The model (`doc/model.rst`) is built at each corner from block benches of the master and the load
+node, and its bench runs the whole driver's ac deck beside it. Note what its 1 % row can show. The
+500 kHz to 10 kHz amplitude ratio is itself within 0.04 % of 1 (0.99965 to 0.99996 from the
+transistors, 0.99943 to 0.99983 from the model), so a model with infinite loop gain would also
+agree within 1 %, and the row model_agreement cannot fail on its own. The loop's dynamics show in
+the phase at 500 kHz: 1.778 to 2.779 deg from the model against 1.774 to 2.781 deg from the
+transistors, which the own row model_phase holds to 0.3 deg. The model's output impedance at
+10 kHz is within -2.8 % to +4.9 % of the transistors'. These figures are from the model bench of
+the same CI run, extracted master.
+
+The trim codes of the 32 mismatch samples span 24 to 51, inside the 0 to 63 range. The longer
+records of `make mc` (64 samples at tt and at ss_cold, `doc/mc.txt`) give trim codes 20 to 55 and
+at most 0.44 uA in drive, and `make cal` puts the calibration yield at 99.98 % (tt) and 99.99 %
+(ss_cold) over 10,000 draws each (`doc/cal_yield.txt`). The datasheet is `doc/datasheet.md`. The
+system bench takes about 296 s of one core at tt with the machine loaded, against its 90 s budget
+(see `signoff/pending`). The whole CI run on a clean clone took 41 minutes on 8 cores (2,437 s of
+wall time and 18,117 s of CPU), over its 30 minute budget, 37 minutes of it in the driver's spec
+check.
 The same benches at the crossings the ranges allow (fast and hot at 3.0 V, and the passives
 against the transistors) are in `doc/crossings.rst`, run once outside CI with `runs/review.toml`.
 The review of the first cut and its repairs are in `doc/design_review.rst`.
