@@ -24,39 +24,33 @@ class SweepError(Exception):
     pass
 
 
-def read(folder):
-    path = os.path.join(folder, "sweep.csv")
+def read_table(path, header, wrong_header, shape):
+    """Rows of finite numbers under a fixed CSV header."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.reader(handle))
     except OSError as error:
         raise SweepError(f"cannot read {path}: {error}") from error
-    if not rows or rows[0] != COLUMNS:
-        raise SweepError(f"{path}: header is not {','.join(COLUMNS)}")
+    if not rows or rows[0] != header:
+        raise SweepError(f"{path}: {wrong_header}")
     try:
         table = np.array([[float(field) for field in row] for row in rows[1:]])
     except ValueError as error:
         raise SweepError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(COLUMNS) or not np.all(np.isfinite(table)):
-        raise SweepError(f"{path}: not a table of {len(COLUMNS)} finite columns")
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise SweepError(f"{path}: {shape}")
+    return table
+
+
+def read(folder):
+    table = read_table(os.path.join(folder, "sweep.csv"), COLUMNS, f"header is not {','.join(COLUMNS)}",
+                       f"not a table of {len(COLUMNS)} finite columns")
     return {name: table[:, k] for k, name in enumerate(COLUMNS)}
 
 
 def read_noise(folder):
-    path = os.path.join(folder, "noise.csv")
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise SweepError(f"cannot read {path}: {error}") from error
-    if not rows or rows[0] != ["frequency_hz", "inoise_pa_rthz", "inoise_rs_pa_rthz"]:
-        raise SweepError(f"{path}: not the noise table of model/noise.py")
-    try:
-        table = np.array([[float(field) for field in row] for row in rows[1:]])
-    except ValueError as error:
-        raise SweepError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
-        raise SweepError(f"{path}: not a table of finite numbers")
+    table = read_table(os.path.join(folder, "noise.csv"), ["frequency_hz", "inoise_pa_rthz", "inoise_rs_pa_rthz"],
+                       "not the noise table of model/noise.py", "not a table of finite numbers")
     return table[:, 0], table[:, 1], table[:, 2]
 
 
