@@ -100,6 +100,26 @@ def read_table(path):
     return table
 
 
+# where a row with no corners was judged: the flow times its own corners, the logic bench runs RTL
+CORNERLESS = {
+    "flow": "the flow's slow and fast corners",
+    "logic": "RTL, no corner",
+}
+
+
+def significant(text, digits=3):
+    """A figure from a sign-off table, to three significant figures."""
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise DatasheetError(f"figure {text!r} is not a number") from error
+    if value == 0 or not np.isfinite(value):
+        return f"{value:g}"
+    decimals = digits - 1 - int(np.floor(np.log10(abs(value))))
+    rounded = round(value, decimals)
+    return f"{rounded:.{max(decimals, 0)}f}"
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -132,7 +152,8 @@ def row_lines(rows, tables):
         bounded = "min" in row or "max" in row
         value = entry["Worst"] if bounded else entry.get("Greatest", "")
         where = entry["Where"] if bounded else "largest"
-        worst = f"{value} {unit}".strip() if value else "not measured"
+        where = CORNERLESS.get(bench, where)
+        worst = f"{significant(value)} {unit}".strip() if value else "not measured"
         view = VIEWS.get(bench, "extracted master" if bench == "master" else bench)
         state = status_word(entry["Status"]) + (" (stretch)" if row.get("stretch") else "")
         limit = f"{limit_text(row)} {unit}" if ("min" in row or "max" in row) else "none"

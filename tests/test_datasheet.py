@@ -53,8 +53,8 @@ def test_datasheet_quotes_the_tables_and_records(tmp_path):
         text = (project / "doc" / "datasheet.md").read_text()
     finally:
         os.chdir(here)
-    assert "| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.5 uA | tt |" in text
-    assert "| DC load current before calibration, magnitude, with mismatch | none | 1 uA | largest |" in text
+    assert "| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.500 uA | tt |" in text
+    assert "| DC load current before calibration, magnitude, with mismatch | none | 1.00 uA | largest |" in text
     assert "master_layout.png" in text
     assert "2000.0" in text
     assert "3.700 V, on xdut.xm1" in text
@@ -71,3 +71,28 @@ def test_datasheet_fails_without_an_input(tmp_path, missing):
         assert datasheet.main(["datasheet.py", "driver", "master", "doc/datasheet.md"]) == 1
     finally:
         os.chdir(here)
+
+
+@pytest.mark.parametrize("text, expected", [("0.045565", "0.0456"), ("2.7809", "2.78"), ("799.06", "799"),
+                                            ("55.501", "55.5"), ("-56.764", "-56.8"), ("22.706", "22.7"),
+                                            ("0.0037051", "0.00371"), ("1234.5", "1230"), ("0", "0")])
+def test_figures_keep_three_significant_figures(text, expected):
+    assert datasheet.significant(text) == expected
+
+
+def test_a_garbled_figure_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.significant("0.04x")
+
+
+def test_flow_rows_name_the_flow_corners(tmp_path):
+    here = os.getcwd()
+    try:
+        project = fake_project(tmp_path)
+        assert datasheet.main(["datasheet.py", "driver", "master", "doc/datasheet.md"]) == 0
+        text = (project / "doc" / "datasheet.md").read_text()
+    finally:
+        os.chdir(here)
+    setup = [line for line in text.splitlines() if line.startswith("| Worst setup slack")]
+    assert len(setup) == 1 and "| the flow's slow and fast corners |" in setup[0]
+    assert "| tt |" not in setup[0]
