@@ -35,6 +35,7 @@ TRAN = re.compile(r"^\s*tran\s", re.IGNORECASE)
 CPU_LINE = re.compile(r"^profile_cpu_ticks (\d+)$")
 POINTS_LINE = re.compile(r"^Transient timepoints = (\d+)\s*$")
 ITERATIONS_LINE = re.compile(r"^Transient iterations = (\d+)\s*$")
+ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class ProfileError(Exception):
@@ -122,6 +123,8 @@ def profile(folder, phases):
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ProfileError(f"{folder}: ngspice exited {run.returncode}")
+    if ABORTED.search(run.stdout + run.stderr):
+        raise ProfileError(f"{folder}: the transient stopped before its end")
     return table(phases, *read_probes(run.stdout))
 
 

@@ -109,3 +109,22 @@ def test_a_failed_run_is_named_and_fails_the_command(tmp_path):
     out = tmp_path / "profile.txt"
     assert profiler.main(["profile.py", "-j", "1", "--phase", "drive=end", str(out), str(folder)]) == 1
     assert out.read_text().startswith(f"failed {folder}: ")
+
+
+def test_a_transient_that_stopped_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "spec" / "system" / "tt"
+    folder.mkdir(parents=True)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("")
+    (folder / "run.sp").write_text(DECK)
+    log = log_of([100, 300, 700, 4700, 5700], [2, 1002, 9002, 12002])
+    log += "doAnalyses: TRAN:  Timestep too small; time = 5.6e-06\ntran simulation(s) aborted\n"
+
+    class Finished:
+        returncode, stdout, stderr = 0, log, ""
+
+    monkeypatch.setattr(profiler.subprocess, "run", lambda *args, **kwargs: Finished())
+    with pytest.raises(profiler.ProfileError, match="stopped"):
+        profiler.profile(str(folder), PHASES)
+    Finished.stdout = log_of([100, 300, 700, 4700, 5700], [2, 1002, 9002, 12002])
+    assert [row[1] for row in profiler.profile(str(folder), PHASES)] == [0, 2, 1000, 8000, 3000]
