@@ -7,12 +7,12 @@ GDS     := build/layout/master.gds
 MERGED  := build/extracted/master_merged.spice
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 CORNER_BENCHES := ac zout thd loop system powerup model
-JOBS    ?= 8
+JOBS    ?= $(shell nproc)
 RUN     ?= build/signoff/excitationdriver
 MASTER_RUN ?= build/signoff/master
 FLOW_GDS := build/flow/results/ihp-sg13g2/cal_sar/base/6_final.gds
 
-.PHONY: all setup gmid typ corners mc model cal datasheet layout layout-png flow flow-png logic test pytest signoff clean
+.PHONY: all setup gmid typ corners profile mc model cal datasheet layout layout-png flow flow-png logic test pytest signoff clean
 
 all: cosim
 
@@ -35,6 +35,14 @@ typ: setup cosim $(MERGED)
 corners: setup cosim $(MERGED)
 	-$(SIGNOFF) sim signoff/excitationdriver.toml $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners
 	$(PYTHON) scripts/corners.py build/corners doc/corners.txt $(CORNERS)
+
+# the system bench's time points, iterations and CPU seconds by phase in every sign-off run, as
+# many at a time as there are cores, recorded in doc/
+PROFILE_PHASES := --phase "supply ramp=3" --phase wake=12 --phase calibration=67.5 --phase drive=end
+
+profile: setup cosim $(MERGED)
+	-$(SIGNOFF) sim signoff/excitationdriver.toml system --corner $(CORNERS) --samples 8 -j $(JOBS) --out build/profile
+	$(PYTHON) scripts/profile.py -j $(JOBS) $(PROFILE_PHASES) doc/system_profile.txt build/profile/spec/system/*
 
 # 64 fixed-seed mismatch samples at typical and at the headroom corner, recorded in doc/
 mc: setup cosim $(MERGED)

@@ -162,7 +162,9 @@ def main(argv):
             results.append((folder, future.result()))
         except (ProfileError, OSError) as error:
             failed.append(f"{folder}: {error}")
-    text = report(results, phases) + "".join(f"failed {line}\n" for line in failed)
+    text = (f"Written by scripts/profile.py: {len(args.folders)} runs, {args.jobs} at a time."
+            f" CPU seconds are ngspice's own, points and iterations its counts.\n\n")
+    text += report(results, phases) + "".join(f"failed {line}\n" for line in failed)
     with open(args.out, "w") as handle:
         handle.write(text)
     sys.stdout.write(text)

@@ -108,7 +108,9 @@ def test_a_failed_run_is_named_and_fails_the_command(tmp_path):
     (folder / "run.sp").write_text(DECK)
     out = tmp_path / "profile.txt"
     assert profiler.main(["profile.py", "-j", "1", "--phase", "drive=end", str(out), str(folder)]) == 1
-    assert out.read_text().startswith(f"failed {folder}: ")
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("Written by scripts/profile.py: 1 runs, 1 at a time.")
+    assert lines[2].startswith(f"failed {folder}: ")
 
 
 def test_a_transient_that_stopped_fails(tmp_path, monkeypatch):
