@@ -1,15 +1,18 @@
 * Calibration logic between bridges, behind kit buffers on DVDD
-* The deck defines the d_cosim model named logic and drives CLKR and ENR through its own source resistance.
+* The deck defines the d_cosim model named logic and drives CLK and EN through its own source resistance.
 
-* input buffers
-* clock and enable get the edges of a kit gate, and COMP and READY its load
-XBCLK CLK CLKR DVDD 0 sg13g2_buf_1
-XBEN EN ENR DVDD 0 sg13g2_buf_1
+* input gates
+* COMP and READY see the load of a kit gate. Clock and enable reach only the bridge, so their
+* sources drive it directly, with a gate's input capacitance left on the net. Through kit
+* buffers every clock edge was resolved in steps of tens of picoseconds.
 XBRDY LREADY READY DVDD 0 sg13g2_buf_1
 XBCMP LCOMP COMP DVDD 0 sg13g2_buf_1
+CCLK CLK 0 2.3f
+CEN EN 0 2.3f
 
 AIN [CLK EN LREADY LCOMP] [dclk den dready dcomp] bridge_in
-.model bridge_in adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd} rise_delay=100p fall_delay=100p
+* one threshold at half DVDD, where the kit gate that clock and enable once passed switches
+.model bridge_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=100p fall_delay=100p
 * trim5 and pd come inverted from the model, so the operating point already sees the reset state
 ALOGIC [dclk den dready dcomp] [~dt5 dt4 dt3 dt2 dt1 dt0 dcal ddrive ~dpd ddone] logic
 AOUT [dt5 dt4 dt3 dt2 dt1 dt0 dcal ddrive dpd ddone] [LT5 LT4 LT3 LT2 LT1 LT0 LCAL LDRV LPD LDONE] bridge_out

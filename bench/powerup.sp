@@ -16,9 +16,9 @@ RSIGN VCM VINN 50
 * clock runs and en is high throughout, both rising with DVDD, 1 kohm sources
 VCLKU CLKU 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 BCLK CLKS 0 V = v(CLKU) * v(DVDD)
-RCLK CLKS CLKR 1k
+RCLK CLKS CLK 1k
 BEN ENS 0 V = v(DVDD)
-REN ENS ENR 1k
+REN ENS EN 1k
 
 * logic model that wakes with the electrodes connected, powered and code 000000
 .model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim_wake.so" delay=500p

@@ -15,11 +15,11 @@ BSIGN VCM SIGN V = {vpk/2} * sin(2*pi*{fsig}*(time-{tsig})) * (time > {tsig}) * 
 RSIGP SIGP VINP 50
 RSIGN SIGN VINN 50
 
-* clock and enable, 1 kohm sources with 5 ns edges into the logic's input gates
+* clock and enable, 1 kohm sources with 5 ns edges into the logic's input bridge
 VCLK CLKS 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
-RCLK CLKS CLKR 1k
+RCLK CLKS CLK 1k
 VEN ENS 0 pwl(0 0 12u 0 12.005u {dvdd})
-REN ENS ENR 1k
+REN ENS EN 1k
 
 * calibration logic
 .model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=500p
