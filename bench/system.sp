@@ -17,14 +17,14 @@ BSIGN VCM SIGN V = {voff/2} + {vpk/2} * sin(2*pi*{fsig}*(time-{tsig})) * (time >
 RSIGP SIGP VINP 50
 RSIGN SIGN VINN 50
 
-* clock and enable, 1 kohm sources with 5 ns edges into the logic's input gates
+* clock and enable, 1 kohm sources with 5 ns edges into the logic's input bridge
 * en rises half-way between clock edges
 * The clock runs from 1.5 us before en to edge 58, one after the handover. The supplies are
 * ideal, so in drive nothing analog sees it, and its edges were most of the deck's time points.
 VCLK CLKS 0 pulse(0 {dvdd} 10.5u 5n 5n 495n 1u 60)
-RCLK CLKS CLKR 1k
+RCLK CLKS CLK 1k
 VEN ENS 0 pwl(0 0 12u 0 12.005u {dvdd})
-REN ENS ENR 1k
+REN ENS EN 1k
 
 * calibration logic
 .model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=500p
@@ -44,15 +44,22 @@ RL ELA ELN {rload}
 XRDUM RD1 0 0 rhigh w=1u l=13.4u
 VRDUM RD1 0 1
 
-* cshunt puts 10 fF on every node. Without it a quarter of the mismatch runs stopped with a time
-* step too small, in the supply ramp or as the power-on monitor released.
-.option method=gear reltol=1e-4 cshunt=1e-14 abstol=1e-10 vntol=1e-5
+* abstol and vntol are ngspice's defaults. At 0.1 nA and 10 uV the ramp and the power-on
+* monitor's slow release were accepted inexactly at ff_cold, and no step from there converged.
+* pivtol below the default lets the first factorisation, made with every supply at zero and every
+* conductance tiny, keep its diagonal pivots. At ss_cold the default ordering gave eight times the
+* fill-in of tt, and the factorisation took 60 % of the run.
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 pivtol=1e-20
 .save v(CLK) v(EN) v(READY) v(DONE) v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) i(VIL) i(VAVDD) i(VRDUM)
 + v(xdut.xcore.dump) v(xdut.xcore.dumn) v(xdut.loadp) v(xdut.loadn) v(xdut.xcore.vmid)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 110u 0 100n
+* ngspice cuts trtol to 1 for the whole circuit once an XSPICE device is present, which nearly
+* doubled the deck's time points. The bridges carry the logic's timing as events, so the analog
+* side keeps the default of the other decks.
+set xtrtol=7
+tran 20n 100u 0 100n
 let iload = i(vil)
 let idd = -i(vavdd)
 let vdum = v(xdut.xcore.dump) - v(xdut.xcore.dumn)

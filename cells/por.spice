@@ -29,4 +29,19 @@ XM14 HOLDB timed VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1         $ full-swing gate
 XM15 HOLDB timed AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1
 XM16 HOLD HOLDB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1          $ nine force inputs and wiring
 XM17 HOLD HOLDB AVDD AVDD sg13_hv_pmos w=4u l=0.5u ng=1
+
+* estimated wiring, 10 fF a net
+* Every net of the small switching cells carries wiring. Left at its device capacitance alone, a
+* net of these cells stopped the system bench with a time step too small as AVDD ramped.
+XWHOLD HOLD VSS cparasitic c=10f
+XWHOLDB HOLDB VSS cparasitic c=10f
+XWCHARGE charge VSS cparasitic c=10f
+XWDETECT detect VSS cparasitic c=10f
+XWDVDDLOW dvdd_low VSS cparasitic c=10f
+XWDVDDOK dvdd_ok VSS cparasitic c=10f
+XWPULLUP1 pullup1 VSS cparasitic c=10f
+XWPULLUP2 pullup2 VSS cparasitic c=10f
+XWPULLUP3 pullup3 VSS cparasitic c=10f
+XWTIMED timed VSS cparasitic c=10f
+XWTIMER timer VSS cparasitic c=10f
 .ends

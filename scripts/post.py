@@ -14,10 +14,10 @@ import measure  # noqa: E402
 F_DRIVE = 100e3
 CLOCK_PERIOD = 1e-6
 
-# system bench: the sine starts at 70 us, and the last three of its four periods are measured
+# system bench: the sine starts at 70 us, and two whole periods are measured after 10 us of it
 SINE_START = 70e-6
 DRIVE_START = 80e-6
-DRIVE_PERIODS = 3
+DRIVE_PERIODS = 2
 
 # the centring sink's nominal current, which the dummy carries while CAL is high
 HALF_UNIT = 0.3125e-6
