@@ -34,12 +34,18 @@ RL ELA ELN {rload}
 .option method=gear reltol=1e-4
 * refine=10 gives a step and a step limit ten times finer, to show that the peak does not depend on them
 .tran {10n/refine} 45u 0 {50n/refine}
-.save i(VIL) v(DVDD) v(READY) v(xdut.xcore.drive_h)
+* the nine shifters' outputs, which must sit at their forced levels while DVDD is absent
+.save i(VIL) v(AVDD) v(DVDD) v(READY)
+.save v(xdut.xcore.pd_h) v(xdut.xcore.pdb_h) v(xdut.xcore.cal_h) v(xdut.xcore.calb_h)
+.save v(xdut.xcore.drive_h) v(xdut.xcore.driveb_h) v(xdut.xcore.t5_h) v(xdut.xcore.t5b_h)
+.save v(xdut.xcore.t4_h) v(xdut.xcore.t4b_h) v(xdut.xcore.t3_h) v(xdut.xcore.t3b_h)
+.save v(xdut.xcore.t2_h) v(xdut.xcore.t2b_h) v(xdut.xcore.t1_h) v(xdut.xcore.t1b_h)
+.save v(xdut.xcore.t0_h) v(xdut.xcore.t0b_h)
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let iload = i(vil)
-wrdata powerup.dat iload v(dvdd) v(ready) v(xdut.xcore.drive_h)
+wrdata powerup.dat iload v(avdd) v(dvdd) v(ready) v(xdut.xcore.pd_h) v(xdut.xcore.pdb_h) v(xdut.xcore.cal_h) v(xdut.xcore.calb_h) v(xdut.xcore.drive_h) v(xdut.xcore.driveb_h) v(xdut.xcore.t5_h) v(xdut.xcore.t5b_h) v(xdut.xcore.t4_h) v(xdut.xcore.t4b_h) v(xdut.xcore.t3_h) v(xdut.xcore.t3b_h) v(xdut.xcore.t2_h) v(xdut.xcore.t2b_h) v(xdut.xcore.t1_h) v(xdut.xcore.t1b_h) v(xdut.xcore.t0_h) v(xdut.xcore.t0b_h)
 .endc
 .end

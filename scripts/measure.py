@@ -398,3 +398,66 @@ def device_stress(devices, vectors, windows=()):
             "vgs_steady": float(np.max(vgs[inside])) if windows else float("nan"),
         })
     return rows
+
+
+def node_voltages(vectors):
+    """Names of the node voltages among the vectors of read_raw, leaving out time and currents."""
+    return [name for name in vectors if name != "time" and "(" not in name and "#" not in name]
+
+
+def instance_nodes(path, instance):
+    """Nodes on the ports of one top-level subcircuit instance of a deck, in lower case."""
+    for line in _spice_lines(path):
+        tokens = line.replace(" = ", "=").split()
+        if tokens[0] == instance.lower():
+            nodes = [token for token in tokens[1:] if "=" not in token and token != "params:"]
+            if len(nodes) < 2:
+                raise MeasureError(f"{path}: {instance} has no nodes")
+            return nodes[:-1]
+    raise MeasureError(f"{path}: no instance {instance}")
+
+
+def rail_excursion(vectors, nodes, supply="avdd"):
+    """Largest excursion of any of the nodes above the supply or below ground, its node and time.
+
+    The excursion is positive beyond a rail and is taken against the supply at the same sample,
+    so a node that follows a ramping supply is not counted."""
+    time = vectors.get("time")
+    if time is None:
+        raise MeasureError("no time vector")
+    if supply not in vectors:
+        raise MeasureError(f"no voltage of the supply {supply}")
+    nodes = [name for name in nodes if name not in (supply, "0")]
+    if not nodes:
+        raise MeasureError("no node voltages besides the supply")
+    missing = [name for name in nodes if name not in vectors]
+    if missing:
+        raise MeasureError(f"no voltage of node {missing[0]}")
+    worst = (-math.inf, "", 0.0)
+    for name in nodes:
+        beyond = np.maximum(vectors[name] - vectors[supply], -vectors[name])
+        k = int(np.argmax(beyond))
+        if beyond[k] > worst[0]:
+            worst = (float(beyond[k]), name, float(time[k]))
+    return worst
+
+
+def forced_deviation(outputs, forced_high, supply):
+    """Largest distance of any shifter output pair from its forced level, and the shifter's name.
+
+    outputs maps a name to its (OUT, OUTB) samples, forced_high to True where OUT is forced to the
+    supply, and supply holds the supply at the same samples."""
+    if not outputs:
+        raise MeasureError("no shifter outputs")
+    supply = np.asarray(supply, dtype=float)
+    if supply.size == 0:
+        raise MeasureError("no samples in the window")
+    worst = (-math.inf, "")
+    for name, (out, outb) in outputs.items():
+        if name not in forced_high:
+            raise MeasureError(f"no forced level for {name}")
+        high, low = (out, outb) if forced_high[name] else (outb, out)
+        deviation = float(np.max(np.maximum(np.abs(supply - high), np.abs(low))))
+        if deviation > worst[0]:
+            worst = (deviation, name)
+    return worst

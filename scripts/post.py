@@ -164,15 +164,44 @@ def system(folder):
     }
 
 
+# powerup bench: each shifter's outputs and whether the monitor forces OUT high
+SHIFTERS = {"pd": True, "cal": False, "drive": False, "t5": True, "t4": False, "t3": False, "t2": False,
+            "t1": False, "t0": False}
+SUPPLY_UP = 0.95
+DVDD_ABSENT = 0.1
+
+
+def shifter_columns(name):
+    return f"v(xdut.xcore.{name}_h)", f"v(xdut.xcore.{name}b_h)"
+
+
 def powerup(folder):
-    names = ["time", "iload", "v(dvdd)", "v(ready)", "v(xdut.xcore.drive_h)"]
+    names = ["time", "iload", "v(avdd)", "v(dvdd)", "v(ready)"]
+    names += [column for name in SHIFTERS for column in shifter_columns(name)]
     data = measure.read_wrdata(os.path.join(folder, "powerup.dat"), names)
-    release = measure.first_crossing(data["time"], data["v(ready)"], 0.5 * float(np.max(data["v(dvdd)"])))
-    before = data["time"] < release
+    time, supply, logic = data["time"], data["v(avdd)"], data["v(dvdd)"]
+    release = measure.first_crossing(time, data["v(ready)"], 0.5 * float(np.max(logic)))
+    before = time < release
+
+    # forced levels once AVDD is up, with DVDD absent and then until the monitor lets go
+    held = before & (supply > SUPPLY_UP * float(np.max(supply)))
+    absent = held & (logic < DVDD_ABSENT)
+    if not absent.any():
+        raise measure.MeasureError("no samples with AVDD up and DVDD absent")
+
+    def deviation(window):
+        outputs = {name: tuple(data[column][window] for column in shifter_columns(name)) for name in SHIFTERS}
+        return measure.forced_deviation(outputs, SHIFTERS, supply[window])
+
+    worst_absent, worst_held = deviation(absent), deviation(held)
+    print(f"largest forced-level deviation on {worst_absent[1]} with DVDD absent, on {worst_held[1]} until ready",
+          file=sys.stderr)
     return {
         "ielec_pk_ua": 1e6 * measure.peak_magnitude(data["iload"]),
         "ready_us": 1e6 * release,
         "drive_h_max_v": float(np.max(data["v(xdut.xcore.drive_h)"][before])),
+        "forced_dvdd_absent_mv": 1e3 * worst_absent[0],
+        "forced_until_ready_mv": 1e3 * worst_held[0],
     }
 
 
@@ -202,6 +231,8 @@ def comparator(folder):
 # stress run: settled calibration before the search, and the last drive period
 STRESS_STEADY = [(24e-6, 28e-6), (80e-6, 90e-6)]
 VGS_RATING = 3.3
+STRESS_SUPPLY = "avdd"
+STRESS_DUT = "xdut"
 
 
 def stress(folder):
@@ -210,11 +241,25 @@ def stress(folder):
     rows = measure.device_stress(devices, vectors, STRESS_STEADY)
     rows.sort(key=lambda row: (-row["vgs"], row["device"]))
 
+    # the driver's own nodes and its pins, since the bench's sources run ahead of AVDD at the start
+    pins = measure.instance_nodes(os.path.join(folder, "run.sp"), STRESS_DUT)
+    inside = [name for name in measure.node_voltages(vectors) if name.startswith(STRESS_DUT + ".")]
+    excursion, node, at = measure.rail_excursion(vectors, pins + inside, STRESS_SUPPLY)
+    blocks = {}
+    for name in pins + inside:
+        parts = name.split(".")
+        blocks.setdefault(".".join(parts[:3]) if len(parts) > 3 else "pins and top level", []).append(name)
+    by_block = {block: measure.rail_excursion(vectors, names, STRESS_SUPPLY) for block, names in blocks.items()}
+
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     with open(os.path.join(folder, "stress.txt"), "w") as table:
         table.write(f"Stress bench at {corner}, written by scripts/post.py stress. The steady column covers"
                     f" {STRESS_STEADY[0][0] * 1e6:g} to {STRESS_STEADY[0][1] * 1e6:g} us and"
                     f" {STRESS_STEADY[1][0] * 1e6:g} to {STRESS_STEADY[1][1] * 1e6:g} us.\n")
+        table.write(f"Largest excursion of a node of the driver beyond AVDD or VSS: {1e3 * excursion:.1f} mV on {node}"
+                    f" at {1e6 * at:.2f} us.\n")
+        for block, (beyond, where, when) in sorted(by_block.items(), key=lambda item: -item[1][0]):
+            table.write(f"  {block:<30} {1e3 * beyond:8.1f} mV on {where} at {1e6 * when:.2f} us\n")
         table.write(f"{'device':<32} type  |VGS| max V   at us  |VDS| max V   at us  |VGS| steady V\n")
         for row in rows:
             table.write(f"{row['device']:<32} {row['kind']}mos  {row['vgs']:11.3f} {1e6 * row['vgs_time']:7.2f}"
@@ -222,11 +267,13 @@ def stress(folder):
 
     worst_gate = rows[0]
     worst_drain = max(rows, key=lambda row: row["vds"])
-    print(f"largest |VGS| on {worst_gate['device']}, largest |VDS| on {worst_drain['device']}", file=sys.stderr)
+    print(f"largest |VGS| on {worst_gate['device']}, largest |VDS| on {worst_drain['device']}, largest"
+          f" excursion beyond a rail on {node} at {1e6 * at:.2f} us", file=sys.stderr)
     return {
         "vgs_max_v": worst_gate["vgs"],
         "vds_max_v": worst_drain["vds"],
         "vgs_over_steady": sum(row["vgs_steady"] > VGS_RATING for row in rows),
+        "rail_excursion_mv": 1e3 * excursion,
     }
 
 

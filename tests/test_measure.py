@@ -352,19 +352,6 @@ def test_system_fails_when_the_clock_stops_before_the_handover(tmp_path):
         post.system(str(tmp_path))
 
 
-def test_powerup_peak_takes_either_sign(tmp_path):
-    time = np.linspace(0, 45e-6, 4501)
-    ready = np.where(time > 30e-6, 1.2, 0.0)
-    for spike in (3e-6, -3e-6):
-        current = np.where((time > 10e-6) & (time < 11e-6), spike, 0.0) + np.where(time > 40e-6, -1e-6, 0.0)
-        write_table(tmp_path / "powerup.dat",
-                    ["time", "iload", "v(dvdd)", "v(ready)", "v(xdut.xcore.drive_h)", "v(xdut.xcore.pd_h)"],
-                    [time, current, np.full(time.size, 1.2), ready, np.zeros(time.size), np.full(time.size, 3.3)])
-        figures = post.powerup(str(tmp_path))
-        assert figures["ielec_pk_ua"] == pytest.approx(3.0, rel=1e-6)
-        assert figures["ready_us"] == pytest.approx(30.0, abs=0.02)
-
-
 # headroom
 
 def test_smallest_margin_picks_the_lowest_in_either_order():

@@ -130,14 +130,26 @@ def test_stress_of_a_missing_node_or_window_fails():
         measure.device_stress({"mn": ("n", "in", "in", "0", "0")}, vectors, [(9e-6, 11e-6)])
 
 
-def stress_run(folder, first, second):
-    deck = "Deck\nxa da ga 0 0 sg13_hv_nmos\nxb db gb vdd vdd sg13_hv_pmos\n"
+def stress_run(folder, first, second, dip=1.0, supply=True):
+    deck = ("Deck\n.subckt pair a b avdd\nxa da a 0 0 sg13_hv_nmos\nxb db b avdd avdd sg13_hv_pmos\n.ends\n"
+            "xdut ga gb avdd pair\nvsrc src 0 5\n")
     (folder / "run.sp").write_text(deck)
     time = np.linspace(0, 90e-6, 901)
-    # xa: gate at first, drain at 1 V; xb: gate at vdd - second, drain at 0
-    write_raw(folder / "stress.raw", {
-        "time": time, "ga": np.full(time.size, first), "da": np.full(time.size, 1.0),
-        "gb": np.full(time.size, 3.6 - second), "db": np.zeros(time.size), "vdd": np.full(time.size, 3.6)})
+    # xa: gate at first, drain at 1 V, or at dip at 50 us; xb: gate at avdd - second,
+    # drain at 0; src is the bench's own and stands 1.4 V above AVDD
+    vectors = {
+        "time": time, "ga": np.full(time.size, first), "xdut.da": np.where(time == 50e-6, dip, 1.0),
+        "gb": np.full(time.size, 3.6 - second), "xdut.db": np.zeros(time.size), "avdd": np.full(time.size, 3.6),
+        "src": np.full(time.size, 5.0), "i(vsrc)": np.full(time.size, 9.0)}
+    if not supply:
+        vectors.pop("avdd")
+    write_raw(folder / "stress.raw", vectors)
+
+
+def device_rows(folder):
+    table = (folder / "stress.txt").read_text().splitlines()
+    header = next(k for k, line in enumerate(table) if line.startswith("device"))
+    return table, table[header + 1:]
 
 
 @pytest.mark.parametrize("first, second", [(3.4, 2.0), (2.0, 3.4)])
@@ -147,12 +159,83 @@ def test_post_stress_picks_the_worst_device_in_either_order(tmp_path, first, sec
     assert figures["vgs_max_v"] == pytest.approx(3.4)
     assert figures["vds_max_v"] == pytest.approx(3.6)
     assert figures["vgs_over_steady"] == 1
-    table = (tmp_path / "stress.txt").read_text().splitlines()
-    assert table[2].split()[0] == ("xa" if first > second else "xb")
-    assert len(table) == 4
+    table, rows = device_rows(tmp_path)
+    assert rows[0].split()[0] == ("xdut.xa" if first > second else "xdut.xb")
+    assert len(rows) == 2
+    assert table[0].startswith("Stress bench at")
+
+
+def test_post_stress_reads_the_driver_nodes_beyond_a_rail(tmp_path):
+    # the bench's source src and its current are left out
+    stress_run(tmp_path, 1.0, 1.0, dip=-0.04)
+    figures = post.stress(str(tmp_path))
+    assert figures["rail_excursion_mv"] == pytest.approx(40.0)
+    table, _ = device_rows(tmp_path)
+    assert "40.0 mV on xdut.da at 50.00 us" in table[1]
 
 
 def test_post_stress_fails_without_its_raw_file(tmp_path):
     stress_run(tmp_path, 1.0, 1.0)
     os.remove(tmp_path / "stress.raw")
     assert post.main(["post.py", "stress", str(tmp_path)]) == 1
+
+
+def test_post_stress_fails_without_the_supply(tmp_path):
+    stress_run(tmp_path, 1.0, 1.0, supply=False)
+    assert post.main(["post.py", "stress", str(tmp_path)]) == 1
+
+
+# excursion beyond the rails
+
+def rails(**nodes):
+    time = np.linspace(0, 10e-6, 101)
+    vectors = {"time": time, "avdd": np.full(time.size, 3.6)}
+    for name, (value, at) in nodes.items():
+        vectors[name] = np.where(np.isclose(time, at), value, 1.8)
+    return vectors
+
+
+@pytest.mark.parametrize("order", [("up", "down"), ("down", "up")])
+@pytest.mark.parametrize("above, below", [(0.03, 0.07), (0.07, 0.03)])
+def test_excursion_takes_the_worst_of_either_sign_in_either_order(order, above, below):
+    nodes = {"up": (3.6 + above, 2e-6), "down": (-below, 7e-6)}
+    vectors = rails(**{name: nodes[name] for name in order})
+    excursion, node, at = measure.rail_excursion(vectors, list(order))
+    assert excursion == pytest.approx(max(above, below))
+    assert node == ("up" if above > below else "down")
+    assert at == pytest.approx(2e-6 if above > below else 7e-6)
+
+
+def test_excursion_inside_the_rails_is_negative():
+    vectors = rails(a=(1.0, 1e-6))
+    assert measure.rail_excursion(vectors, ["a"])[0] == pytest.approx(-1.0)
+
+
+def test_excursion_follows_a_ramping_supply():
+    time = np.linspace(0, 2e-6, 201)
+    ramp = 3.6 * time / 2e-6
+    vectors = {"time": time, "avdd": ramp, "follower": ramp + 0.02, "early": np.full(time.size, 1.0)}
+    assert measure.rail_excursion(vectors, ["follower"])[0] == pytest.approx(0.02)
+    assert measure.rail_excursion(vectors, ["early"]) == (pytest.approx(1.0), "early", 0.0)
+
+
+def test_excursion_without_the_supply_or_a_node_fails():
+    vectors = rails(a=(1.0, 1e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.rail_excursion(vectors, ["a"], supply="vdd")
+    with pytest.raises(measure.MeasureError):
+        measure.rail_excursion(vectors, ["a", "absent"])
+    with pytest.raises(measure.MeasureError):
+        measure.rail_excursion(vectors, ["avdd"])
+
+
+def test_node_voltages_leave_out_time_and_currents():
+    vectors = {"time": 0, "a": 0, "xdut.b": 0, "i(vsrc)": 0, "xdut.m1#branch": 0}
+    assert measure.node_voltages(vectors) == ["a", "xdut.b"]
+
+
+def test_instance_nodes_are_the_ports_of_the_instance(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    assert measure.instance_nodes(str(tmp_path / "run.sp"), "XDUT") == ["in", "out", "vdd"]
+    with pytest.raises(measure.MeasureError):
+        measure.instance_nodes(str(tmp_path / "run.sp"), "xabsent")
