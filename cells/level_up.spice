@@ -1,9 +1,15 @@
 * Level shifter from DVDD to AVDD with forced safe state
 .subckt level_up AVDD VSS DVDD IN OUT OUTB FLO FHI
 
-* input complement on DVDD
-XM1 in_n IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1         $ gates see DVDD only, shortest L
-XM2 in_n IN DVDD DVDD sg13_hv_pmos w=2u l=0.4u ng=1        $ HV PMOS is weak at 1.08 V
+* input complements on DVDD
+* IN carries the 60 ps edge of a kit buffer, which pulls out_n 0.27 V below VSS through the gate
+* of XM7 at ff_cold. So IN drives only XM1 and XM2, and each pull-down gate has a slow stage of its own.
+XM1 in_n IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1        $ small, so IN's edge kicks in_n by only 30 mV
+XM2 in_n IN DVDD DVDD sg13_hv_pmos w=1u l=0.4u ng=1         $ HV PMOS is weak at 1.08 V
+XM19 in_p in_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1     $ weak, 2 ns edge into XC2 and XM7 at ff_cold
+XM20 in_p in_n DVDD DVDD sg13_hv_pmos w=0.6u l=0.4u ng=1
+XC1 in_n VSS cap_cmim w=4u l=4u                             $ 24 fF, holds in_n against IN's edge
+XC2 in_p VSS cap_cmim w=4u l=4u                             $ 24 fF, holds in_p against the edge of in_n
 
 * force complements
 XM3 flo_n FLO VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1      $ full-swing gates, static load only
@@ -13,7 +19,7 @@ XM6 fhi_n FHI AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * pull-downs
 * an asserted force pin also opens the opposing input path, so it wins at any DVDD
-XM7 stack_out IN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2    $ VGS only 1.08 V at ss_cold, six times the latch PMOS
+XM7 stack_out in_p VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2  $ VGS only 1.08 V at ss_cold, six times the latch PMOS
 XM8 out_n flo_n stack_out VSS sg13_hv_nmos w=2u l=0.6u ng=1   $ gate at AVDD, drops little
 XM9 stack_outb in_n VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
 XM10 outb_n fhi_n stack_outb VSS sg13_hv_nmos w=2u l=0.6u ng=1
@@ -23,6 +29,14 @@ XM12 outb_n FLO VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * latch
 XM13 out_n outb_n AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1  $ weak, so the input NMOS flips it
 XM14 outb_n out_n AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1
+
+* keepers
+* in_n releases XM9 before in_p turns XM7 on, and the other way round, so the low node has lost
+* its pull-down when the high one falls. Each keeper holds the low node through that fall, which
+* couples into it through the gate of the latch PMOS. A keeper is off on the node being pulled
+* down, so it never opposes the input NMOS or a force pin.
+XM21 out_n outb_n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1    $ full-swing gate, wider adds coupling of its own
+XM22 outb_n out_n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * output inverters
 XM15 OUT out_n VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1       $ 1 pF edge in about 6 ns
