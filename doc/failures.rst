@@ -228,3 +228,30 @@ and tt, against 23.0 Mohm from the transistors (extracted master, model bench at
 source between the electrodes also charges the ELN pad, because the slave drives LOADN behind the
 open side of S_E and not ELN itself. The load-node bench now reads the ELN pad's own current, and
 the model adds it beside the LOADP shunt. The model then read 23.1 Mohm.
+
+Level shifter latch node below VSS at each input edge
+-----------------------------------------------------
+
+In the stress bench at ff_cold, the latch node out_n of every level_up dipped 0.27 V below VSS for
+about 0.6 ns at each input edge, which put up to 3.87 V on the gates of XM8, XM14 and XM16 and
+across XM13. IN carries the 60 ps edge of the kit buffer that drives it, and it went straight to
+the gate of the input NMOS XM7. As IN fell, the gate-drain capacitance of XM7 pulled its drain,
+and through the cascode XM8 the latch node, below VSS while XM7 was turning off. The input
+inverter's output in_n dipped 0.21 V below VSS in the same way.
+
+Slowing the pull-down gates alone was not enough. In a bench of one shifter at ff_cold, two
+inverters with edges of about 1 ns still left the other latch node 0.19 V below VSS. In a chain of
+inverters one pull-down lets go of its node before the other pulls the opposite node down, and that
+falling node couples into the released one through the gate of its latch PMOS. A kit resistor in
+series with IN failed the same way, and NMOS keepers on the old input stage still left in_n 0.12 V
+and out_n 0.09 V below VSS.
+
+Fix: IN drives only a small inverter, and each pull-down gate has a slow stage of its own, loaded
+by a 24 fF MIM capacitor that holds the node against the edge before it. Two cross-coupled NMOS
+keepers hold the low latch node while the other one falls. A keeper is off on the node that is
+being pulled down, so it opposes neither the input NMOS nor a force pin. The stress run at ff_cold
+(``signoff sim runs/review.toml stress --corner ff_cold``, extracted master) now finds no shifter
+node more than 30 mV beyond a rail, against 267 mV before, and the largest \|VGS\| of any device
+is 3.64 V. The keepers add 11 devices with the full supply on the gate in steady state, and the
+delay from IN to OUT grows to 3 to 4 ns at ff_cold and 10 to 12 ns at ss_cold (200 fF load, bench
+of one shifter).
