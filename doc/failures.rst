@@ -239,9 +239,9 @@ the gate of the input NMOS XM7. As IN fell, the gate-drain capacitance of XM7 pu
 and through the cascode XM8 the latch node, below VSS while XM7 was turning off. The input
 inverter's output in_n dipped 0.21 V below VSS in the same way.
 
-Slowing the pull-down gates alone was not enough. In a bench of one shifter at ff_cold, two
-inverters with edges of about 1 ns still left the other latch node 0.19 V below VSS. In a chain of
-inverters one pull-down lets go of its node before the other pulls the opposite node down, and that
+Slowing the pull-down gates alone was not enough. In one-off runs of a single shifter behind a kit
+buffer at ff_cold, outside the project's benches, two inverters with edges of about 1 ns still left
+the other latch node 0.19 V below VSS. In a chain of inverters one pull-down lets go of its node before the other pulls the opposite node down, and that
 falling node couples into the released one through the gate of its latch PMOS. A kit resistor in
 series with IN failed the same way, and NMOS keepers on the old input stage still left in_n 0.12 V
 and out_n 0.09 V below VSS.
@@ -252,6 +252,8 @@ keepers hold the low latch node while the other one falls. A keeper is off on th
 being pulled down, so it opposes neither the input NMOS nor a force pin. The stress run at ff_cold
 (``signoff sim runs/review.toml stress --corner ff_cold``, extracted master) now finds no shifter
 node more than 30 mV beyond a rail, against 267 mV before, and the largest \|VGS\| of any device
-is 3.64 V. The keepers add 11 devices with the full supply on the gate in steady state, and the
-delay from IN to OUT grows to 3 to 4 ns at ff_cold and 10 to 12 ns at ss_cold (200 fF load, bench
-of one shifter).
+is 3.64 V. Nodes of the slave, the load switch, the comparator and the master still leave the
+rails when PD and CAL switch (the stress record lists each block), which is not a level shifter
+matter. The keepers add 11 devices with the full supply on the gate in steady state, and the
+delay from IN to OUT grows to 3 to 4 ns at ff_cold and 10 to 12 ns at ss_cold (200 fF load, in
+the same one-off runs), far inside the four clock cycles before the comparator is sampled.
