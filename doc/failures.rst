@@ -253,7 +253,7 @@ being pulled down, so it opposes neither the input NMOS nor a force pin. The str
 (``signoff sim runs/review.toml stress --corner ff_cold``, extracted master) now finds no shifter
 node more than 30 mV beyond a rail, against 267 mV before, and the largest \|VGS\| of any device
 is 3.64 V. Nodes of the slave, the load switch, the comparator and the master still leave the
-rails when PD and CAL switch (the stress record lists each block), which is not a level shifter
-matter. The keepers add 11 devices with the full supply on the gate in steady state, and the
+rails by up to 373 mV when PD and CAL switch (the stress record lists each block), and those lie
+outside the level shifter. The keepers add 11 devices with the full supply on the gate in steady state, and the
 delay from IN to OUT grows to 3 to 4 ns at ff_cold and 10 to 12 ns at ss_cold (200 fF load, in
 the same one-off runs), far inside the four clock cycles before the comparator is sampled.
