@@ -30,13 +30,12 @@ XM12 outb_n FLO VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XM13 out_n outb_n AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1  $ weak, so the input NMOS flips it
 XM14 outb_n out_n AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1
 
-* keepers
-* in_n releases XM9 before in_p turns XM7 on, and the other way round, so the low node has lost
-* its pull-down when the high one falls. Each keeper holds the low node through that fall, which
-* couples into it through the gate of the latch PMOS. A keeper is off on the node being pulled
-* down, so it never opposes the input NMOS or a force pin.
-XM21 out_n outb_n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1    $ full-swing gate, wider adds coupling of its own
-XM22 outb_n out_n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* keeper
+* When IN rises, in_n releases XM9 before in_p turns XM7 on, and the fall of out_n couples into
+* outb_n through the gate of XM13. The keeper holds outb_n through that fall. It is off on the node
+* being pulled down, so it never opposes XM9 or a force pin. When IN falls, XM7 still holds out_n
+* while XM9 pulls outb_n down, so out_n needs no keeper.
+XM21 outb_n out_n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1    $ full-swing gate, wider adds coupling of its own
 
 * output inverters
 XM15 OUT out_n VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1       $ 1 pF edge in about 6 ns
