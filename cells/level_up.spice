@@ -2,8 +2,8 @@
 .subckt level_up AVDD VSS DVDD IN OUT OUTB FLO FHI
 
 * input complements on DVDD
-* IN carries the 60 ps edge of a kit buffer, which pulls out_n 0.27 V below VSS through the gate
-* of XM7 at ff_cold. So IN drives only XM1 and XM2, and each pull-down gate has a slow stage of its own.
+* IN carries the 60 ps edge of a kit buffer, which on the gate of XM7 would pull out_n 0.27 V
+* below VSS at ff_cold. IN drives only XM1 and XM2, and each pull-down gate has a slow stage.
 XM1 in_n IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1        $ small, so IN's edge kicks in_n by only 30 mV
 XM2 in_n IN DVDD DVDD sg13_hv_pmos w=1u l=0.4u ng=1         $ HV PMOS is weak at 1.08 V
 XM19 in_p in_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1     $ weak, 2 ns edge into XC2 and XM7 at ff_cold
