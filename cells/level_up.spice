@@ -4,14 +4,14 @@
 * input complements on DVDD
 * IN carries the 60 ps edge of a kit buffer, which on the gate of XM7 would pull out_n 0.27 V
 * below VSS at ff_cold. IN drives only XM1 and XM2, and each pull-down gate has a slow stage.
-* The capacitors are NMOS gates to VSS. MIM capacitors made the system bench 12 % slower, and PMOS
-* gates to DVDD coupled the DVDD ramp into in_p, whose release kicked stack_out 0.15 V below VSS.
+* Keep XC1 and XC2 as MIM capacitors. MOS gates in their place let stack_out or DRIVE_H leave the
+* rails by more than 50 mV at ff_cold.
 XM1 in_n IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1        $ small, so IN's edge kicks in_n by only 30 mV
 XM2 in_n IN DVDD DVDD sg13_hv_pmos w=1u l=0.4u ng=1         $ HV PMOS is weak at 1.08 V
-XM19 in_p in_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1     $ weak, 2 ns edge into XM23 and XM7 at ff_cold
+XM19 in_p in_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1     $ weak, 2 ns edge into XC2 and XM7 at ff_cold
 XM20 in_p in_n DVDD DVDD sg13_hv_pmos w=0.6u l=0.4u ng=1
-XM22 VSS in_n VSS VSS sg13_hv_nmos w=4u l=4u ng=1           $ gate capacitor, holds in_n against IN's edge
-XM23 VSS in_p VSS VSS sg13_hv_nmos w=4u l=4u ng=1           $ gate capacitor, holds in_p against in_n's edge
+XC1 in_n VSS cap_cmim w=4u l=4u                             $ 24 fF, holds in_n against IN's edge
+XC2 in_p VSS cap_cmim w=4u l=4u                             $ 24 fF, holds in_p against the edge of in_n
 
 * force complements
 XM3 flo_n FLO VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1      $ full-swing gates, static load only
