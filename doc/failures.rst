@@ -247,18 +247,18 @@ series with IN failed the same way, and cross-coupled NMOS keepers on both latch
 input stage, still left in_n 0.12 V and out_n 0.09 V below VSS.
 
 Fix: IN drives only a small inverter, and each pull-down gate has a slow stage of its own, loaded by
-a 24 fF MIM capacitor that holds the node against the edge before it. When IN rises, in_n releases XM9
-before in_p turns XM7 on, so an NMOS keeper gated by out_n holds outb_n while out_n falls. The
+a 24 fF MIM capacitor that holds the node against the edge before it. When IN rises, in_n releases
+XM9 before in_p turns XM7 on, so an NMOS keeper gated by out_n holds outb_n while out_n falls. The
 keeper is off while outb_n is being pulled down, so it opposes neither XM9 nor a force pin. When IN
 falls, XM7 still holds out_n while XM9 pulls outb_n down, and a second keeper on out_n moved out_n
 by only 3 mV in the one-off runs. The stress run at ff_cold (``signoff sim runs/review.toml stress
 --corner ff_cold``, extracted master) now finds no shifter node more than 31 mV beyond a rail,
 against 267 mV before, and the largest \|VGS\| of any device is 3.64 V, against 3.87 V. Nodes of the
-slave, the load switch, the comparator and the master still leave the rails by up to 373 mV when
-PD and CAL switch (the stress record lists each block), and those lie outside the level shifter.
-The keeper puts the full supply on the gate of 8 more devices in steady state (86 against 78),
-and the delay from IN to OUT grows to 3 to 4 ns at ff_cold and 10 to 12 ns at ss_cold (200 fF load,
-in the same one-off runs), far inside the four clock cycles before the comparator is sampled.
+slave, the load switch, the comparator and the master still leave the rails by up to 373 mV when PD
+and CAL switch (the stress record lists each block), and those lie outside the level shifter. The
+keeper puts the full supply on the gate of 8 more devices in steady state (86 against 78), and the
+delay from IN to OUT grows to 3 to 4 ns at ff_cold and 10 to 12 ns at ss_cold (200 fF load, in the
+same one-off runs), far inside the four clock cycles before the comparator is sampled.
 
 The MIM capacitors make the system bench at tt 13 % slower (303 s of CPU against 268 s for the
 earlier cell, both runs side by side on one machine), while the same circuit with the kit's
