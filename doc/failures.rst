@@ -241,10 +241,11 @@ inverter's output in_n dipped 0.21 V below VSS in the same way.
 
 Slowing the pull-down gates alone was not enough. In one-off runs of a single shifter behind a kit
 buffer at ff_cold, outside the project's benches, two inverters with edges of about 1 ns still left
-the other latch node 0.19 V below VSS. In a chain of inverters one pull-down lets go of its node before the other pulls the opposite node down, and that
-falling node couples into the released one through the gate of its latch PMOS. A kit resistor in
-series with IN failed the same way, and cross-coupled NMOS keepers on both latch nodes, with the old
-input stage, still left in_n 0.12 V and out_n 0.09 V below VSS.
+the other latch node 0.19 V below VSS. In a chain of inverters one pull-down lets go of its node
+before the other pulls the opposite node down, and that falling node couples into the released one
+through the gate of its latch PMOS. A kit resistor in series with IN failed the same way, and
+cross-coupled NMOS keepers on both latch nodes, with the old input stage, still left in_n 0.12 V and
+out_n 0.09 V below VSS.
 
 Fix: IN drives only a small inverter, and each pull-down gate has a slow stage of its own, loaded by
 a 24 fF MIM capacitor that holds the node against the edge before it. When IN rises, in_n releases
