@@ -261,13 +261,14 @@ keeper puts the full supply on the gate of 8 more devices in steady state (86 ag
 delay from IN to OUT grows to 3 to 4 ns at ff_cold and 10 to 12 ns at ss_cold (200 fF load, in the
 same one-off runs), far inside the four clock cycles before the comparator is sampled.
 
-The MIM capacitors make the system bench at tt 13 % slower (303 s of CPU against 268 s for the
-earlier cell, both runs side by side on one machine), while the same circuit with the kit's
-cparasitic in their place cost 1.4 % (368 s against 363 s, another such pair). The kit's MIM model
-adds a 55 mohm resistor and a node of its own in series with each capacitor, the likely cost. Two
-MOS gate capacitors were tried in their place and given up. PMOS gates to DVDD carried the DVDD ramp
-into in_p, and when the inverter came up and pulled in_p down, XM7 kicked its floating drain
-stack_out 0.15 V below VSS in every shifter whose FLO was asserted (stress run at ff_cold, 2.2 us).
-NMOS gates to VSS (4 um by 4 um) kept every internal shifter node within 43 mV of the rails, but
-DRIVE_H rose 56 mV above AVDD when CAL fell, against 39 mV with the MIM capacitors, and put 3.656 V
-on the gate of XM16 in the drive shifter. The cost stays open.
+The MIM capacitors make the system bench at tt 13 % and 19 % slower in two pairs of runs, each pair
+side by side on one machine (303 s of CPU against 268 s, and 381 s against 321 s, for the earlier
+cell). The same circuit with the kit's cparasitic in their place cost 1.4 % in another such pair
+(368 s against 363 s). The kit's MIM model adds a 55 mohm resistor and a node of its own in series
+with each capacitor, the likely cost. Two MOS gate capacitors were tried in their place and given
+up. PMOS gates to DVDD carried the DVDD ramp into in_p, and when the inverter came up and pulled in_p
+down, XM7 kicked its floating drain stack_out 0.15 V below VSS in every shifter whose FLO was
+asserted (stress run at ff_cold, 2.2 us). NMOS gates to VSS (4 um by 4 um) kept every internal
+shifter node within 43 mV of the rails, but DRIVE_H rose 56 mV above AVDD when CAL fell, against
+39 mV with the MIM capacitors, which put 3.656 V on the gate of XM16 in the drive shifter, and they
+cost 24 % in one pair (366 s against 295 s). The cost stays open.
