@@ -228,3 +228,47 @@ and tt, against 23.0 Mohm from the transistors (extracted master, model bench at
 source between the electrodes also charges the ELN pad, because the slave drives LOADN behind the
 open side of S_E and not ELN itself. The load-node bench now reads the ELN pad's own current, and
 the model adds it beside the LOADP shunt. The model then read 23.1 Mohm.
+
+Level shifter latch node below VSS at each input edge
+-----------------------------------------------------
+
+In the stress bench at ff_cold, the latch node out_n of every level_up dipped 0.27 V below VSS for
+about 0.6 ns at each input edge, which put up to 3.87 V on the gates of XM8, XM14 and XM16 and
+across XM13. IN carries the 60 ps edge of the kit buffer that drives it, and it went straight to
+the gate of the input NMOS XM7. As IN fell, the gate-drain capacitance of XM7 pulled its drain,
+and through the cascode XM8 the latch node, below VSS while XM7 was turning off. The input
+inverter's output in_n dipped 0.21 V below VSS in the same way.
+
+Slowing the pull-down gates alone was not enough. In one-off runs of a single shifter behind a kit
+buffer at ff_cold, outside the project's benches, two inverters with edges of about 1 ns still left
+the other latch node 0.19 V below VSS. In a chain of inverters one pull-down lets go of its node
+before the other pulls the opposite node down, and that falling node couples into the released one
+through the gate of its latch PMOS. A kit resistor in series with IN failed the same way, and
+cross-coupled NMOS keepers on both latch nodes, with the old input stage, still left in_n 0.12 V and
+out_n 0.09 V below VSS.
+
+Fix: IN drives only a small inverter, and each pull-down gate has a slow stage of its own, loaded by
+a 24 fF MIM capacitor that holds the node against the edge before it. When IN rises, in_n releases
+XM9 before in_p turns XM7 on, so an NMOS keeper gated by out_n holds outb_n while out_n falls. The
+keeper is off while outb_n is being pulled down, so it opposes neither XM9 nor a force pin. When IN
+falls, XM7 still holds out_n while XM9 pulls outb_n down, and a second keeper on out_n moved out_n
+by only 3 mV in the one-off runs. The stress run at ff_cold (``signoff sim runs/review.toml stress
+--corner ff_cold``, extracted master) now finds no shifter node more than 31 mV beyond a rail,
+against 267 mV before, and the largest \|VGS\| of any device is 3.64 V, against 3.87 V. Nodes of the
+slave, the load switch, the comparator and the master still leave the rails by up to 373 mV when PD
+and CAL switch (the stress record lists each block), and those lie outside the level shifter. The
+keeper puts the full supply on the gate of 8 more devices in steady state (86 against 78), and the
+delay from IN to OUT grows to 3 to 4 ns at ff_cold and 10 to 12 ns at ss_cold (200 fF load, in the
+same one-off runs), far inside the four clock cycles before the comparator is sampled.
+
+The MIM capacitors make the system bench at tt 13 % and 19 % slower in two pairs of runs, each pair
+side by side on one machine (303 s of CPU against 268 s, and 381 s against 321 s, for the earlier
+cell). The same circuit with the kit's cparasitic in their place cost 1.4 % in another such pair
+(368 s against 363 s). The kit's MIM model adds a 55 mohm resistor and a node of its own in series
+with each capacitor, the likely cost. Two MOS gate capacitors were tried in their place and given
+up. PMOS gates to DVDD carried the DVDD ramp into in_p, and when the inverter came up and pulled in_p
+down, XM7 kicked its floating drain stack_out 0.15 V below VSS in every shifter whose FLO was
+asserted (stress run at ff_cold, 2.2 us). NMOS gates to VSS (4 um by 4 um) kept every internal
+shifter node within 43 mV of the rails, but DRIVE_H rose 56 mV above AVDD when CAL fell, against
+39 mV with the MIM capacitors, which put 3.656 V on the gate of XM16 in the drive shifter, and they
+cost 24 % in one pair (366 s against 295 s). The cost stays open.
