@@ -44,4 +44,21 @@ XM15 OUT out_n VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1       $ 1 pF edge in about 
 XM16 OUT out_n AVDD AVDD sg13_hv_pmos w=4u l=0.5u ng=1
 XM17 OUTB outb_n VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XM18 OUTB outb_n AVDD AVDD sg13_hv_pmos w=4u l=0.5u ng=1
+
+* estimated wiring, 10 fF a net
+* Every net of the small switching cells carries wiring. Left at its device capacitance alone, a
+* net of these cells stopped the system bench with a time step too small as AVDD ramped.
+XWFHI FHI VSS cparasitic c=10f
+XWFLO FLO VSS cparasitic c=10f
+XWIN IN VSS cparasitic c=10f
+XWOUT OUT VSS cparasitic c=10f
+XWOUTB OUTB VSS cparasitic c=10f
+XWFHIN fhi_n VSS cparasitic c=10f
+XWFLON flo_n VSS cparasitic c=10f
+XWINN in_n VSS cparasitic c=10f
+XWINP in_p VSS cparasitic c=10f
+XWOUTN out_n VSS cparasitic c=10f
+XWOUTBN outb_n VSS cparasitic c=10f
+XWSTACKOUT stack_out VSS cparasitic c=10f
+XWSTACKOUTB stack_outb VSS cparasitic c=10f
 .ends
