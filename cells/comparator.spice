@@ -27,4 +27,9 @@ XM8 OUT stage2 AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1
 * x rests a threshold above VSS and the release edge kicks it up, never below VSS.
 XMP1 IBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1          $ full-swing gate, holds a leakage node
 XMP2 x PDB VSS AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+* drive-mode leaker
+* In drive the dummy parks both inputs at VSS, which cuts the pair off and left mir and x to
+* leakage. The leaker draws a few nA through XM3, so XM4 holds x at AVDD, stage 2 low and OUT high.
+XML mir IBN VSS VSS sg13_hv_nmos w=0.15u l=40u ng=1     $ 3 nA at tt, 0.04 mV of input offset
 .ends
