@@ -30,13 +30,16 @@ VRREP RR1 0 1
 .save @n.xhply.nsg13_hv_pmos[vds] @n.xhply.nsg13_hv_pmos[vdss]
 .save @n.xhpk.nsg13_hv_pmos[vgs] @n.xhpk.nsg13_hv_pmos[vth]
 
+* sense nets at VMID
+.nodeset v(xdut.outp)={0.42*vdd} v(xdut.loadp)={0.42*vdd} v(xdut.loadn)={0.42*vdd}
+
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
 set wr_singlescale
 set wr_vecnames
-* Newton, gmin and source stepping all fail on the whole driver, so the operating point comes
-* straight from the transient fallback, with time for VMID to settle.
-optran 0 0 0 10n 30u 0
+* The transient starts from an operating point found by Newton from the bias plan in driver.inc.
+* A step of 0 turns the transient fallback off, so one that Newton misses stops the run.
+optran 1 1 1 0 10u 0
 
 * four periods measured after 20 us of drive
 tran 20n 65u 0 50n
