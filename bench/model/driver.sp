@@ -13,9 +13,14 @@ XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 VTEST ELP ELA dc 0 ac 0
 RL ELA ELN {rload}
 
+* sense nets at VMID
+.nodeset v(xdut.outp)={0.42*vdd} v(xdut.loadp)={0.42*vdd} v(xdut.loadn)={0.42*vdd}
+
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
-optran 0 0 0 10n 30u 0
+* Newton starts from the bias plan in driver.inc. A step of 0 turns the transient fallback off,
+* so an operating point that Newton misses stops the run with ngspice's error.
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 

@@ -27,11 +27,19 @@ VMID MID 0 {0.42*vdd}
 IG 0 xm.g dc 0 ac 0
 IO 0 OUTP dc 0 ac 0
 
+* operating point from the bias plan, as in driver.inc
+.nodeset v(avdd)={vdd} v(ibn)=1.06 v(outp)={0.42*vdd} v(loadp)={0.42*vdd}
+.nodeset v(xm.pb)={vdd-0.88} v(xm.pn)={vdd-0.88} v(xm.vcl)={vdd-0.78}
+.nodeset v(xm.vcp)={vdd-1.36} v(xm.vcpy)={vdd-0.39} v(xm.vco)={vdd-1.59} v(xm.vcoy)={vdd-0.5}
+.nodeset v(xm.nc)=1.54 v(xm.nco)=1.31 v(xm.nob)=0.95 v(xm.fx)=0.54 v(xm.fy)=0.54
+.nodeset v(xm.mx)={vdd-0.38} v(xm.my)={vdd-0.38} v(xm.dy)={vdd-1.01} v(xm.g)={vdd-0.93}
+.option itl1=300
+
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
-* Newton, gmin and source stepping fail on the master's fold, so every run takes the transient
-* operating point.
-optran 0 0 0 10n 30u 0
+* Newton starts from the bias plan above. A step of 0 turns the transient fallback off, so an
+* operating point that Newton misses stops the run with ngspice's error.
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 
