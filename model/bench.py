@@ -50,6 +50,7 @@ def simulate(name, folder):
     # ngspice can exit 0 after an error in the control section
     if result.returncode != 0 or "error" in text.lower().replace("no error", ""):
         raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
+    measure.check_operating_point(os.path.join(folder, f"{name}.log"))
 
 
 def transistors(folder):

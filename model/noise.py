@@ -12,6 +12,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import measure  # noqa: E402
+
 R_LOAD = 1000.0
 BOLTZMANN = 1.380649e-23
 # Rs in the extracted master, and its contributions in ngspice's names
@@ -100,8 +103,9 @@ def main(argv):
         print("noise.py: no run folder and no SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
+        measure.check_operating_point(os.path.join(folder, "run.log"))
         values = figures(folder)
-    except NoiseError as error:
+    except (NoiseError, measure.MeasureError) as error:
         print(f"noise.py: {error}", file=sys.stderr)
         return 1
     # a poly resistor that makes no noise voids the estimate

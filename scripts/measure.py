@@ -58,6 +58,34 @@ def _value_at(x, y, at):
     return np.interp(at, x, y)
 
 
+# ngspice's own account of the operating point
+OP_FAILURES = {
+    "Transient op started": "the operating point came from the transient fallback",
+    "non-existent node": "a nodeset names a node that the netlist does not have",
+    "operating point failed": "no operating point",
+    "could not be simulated": "no operating point",
+}
+
+
+def check_operating_point(path):
+    """Fail unless the ngspice log shows an operating point that Newton found from the given nodesets.
+
+    ngspice falls back to a transient and ignores a nodeset on a missing node with no more than a
+    note, so both are read from the log here.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not any(line.strip() for line in lines):
+        raise MeasureError(f"{path} is empty")
+    for number, line in enumerate(lines, start=1):
+        for text, meaning in OP_FAILURES.items():
+            if text in line:
+                raise MeasureError(f"{path}:{number}: {meaning} ({line.strip()})")
+
+
 # small-signal
 
 def flatness_pct(freq, response, f_ref=10e3, f_max=500e3):

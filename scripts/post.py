@@ -230,6 +230,9 @@ def stress(folder):
     }
 
 
+# decks whose operating point must come from Newton, as ngspice's log in the run folder shows
+NEWTON = {"ac", "zout", "thd", "loop"}
+
 BENCHES = {"ac": ac, "zout": zout, "thd": thd, "fullswing": fullswing, "loop": loop, "system": system,
            "powerup": powerup, "stress": stress, "dac": dac, "comparator": comparator}
 
@@ -244,6 +247,8 @@ def main(argv):
         print("post.py: no run folder and no SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
+        if argv[1] in NEWTON:
+            measure.check_operating_point(os.path.join(folder, "run.log"))
         figures = BENCHES[argv[1]](folder)
     except measure.MeasureError as error:
         print(f"post.py {argv[1]}: {error}", file=sys.stderr)

@@ -262,10 +262,49 @@ def test_missing_wrdata_fails(tmp_path):
         measure.read_wrdata(tmp_path / "absent.dat", ["iload"])
 
 
-def test_post_prints_ac_figures(tmp_path, capsys):
+# ngspice logs: an operating point by Newton, by the transient fallback, and one that failed
+NEWTON_LOG = """Circuit: * run at tt, 3.3 v, 27 c
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Using SPARSE 1.3 as Direct Linear Solver
+No. of Data Rows : 151
+"""
+FALLBACK_LOG = "Note: Transient op started\nNote: Transient op finished successfully\n" + NEWTON_LOG
+MISSING_NODE_LOG = ("Warning : Nodeset on non-existent node - xdut.xcore.xmast.gg, ignored\n"
+                    "   Please check line .nodeset v(xdut.xcore.xmast.gg)=2.37\n") + NEWTON_LOG
+FAILED_LOG = ("Warning: source stepping failed\n\nError: The operating point could not be simulated successfully.\n"
+              "AC operating point failed -\n")
+
+
+def test_newton_operating_point_passes(tmp_path):
+    (tmp_path / "run.log").write_text(NEWTON_LOG)
+    measure.check_operating_point(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("log, reason", [(FALLBACK_LOG, "transient fallback"), (MISSING_NODE_LOG, "nodeset"),
+                                         (FAILED_LOG, "no operating point"), ("", "empty"), (None, "cannot read")])
+def test_operating_point_not_by_newton_fails(tmp_path, log, reason):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.check_operating_point(tmp_path / "run.log")
+
+
+def write_ac(folder, log=NEWTON_LOG):
     response = 1e-3 / (1 + 1j * FREQ / 20e6)
-    write_table(tmp_path / "ac.dat", ["frequency", "real(iload)", "imag(iload)"],
+    write_table(folder / "ac.dat", ["frequency", "real(iload)", "imag(iload)"],
                 [FREQ, response.real, response.imag])
+    (folder / "run.log").write_text(log)
+
+
+def test_post_refuses_figures_from_the_transient_fallback(tmp_path, capsys):
+    write_ac(tmp_path, FALLBACK_LOG)
+    assert post.main(["post.py", "ac", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "transient fallback" in output.err
+
+
+def test_post_prints_ac_figures(tmp_path, capsys):
+    write_ac(tmp_path)
     assert post.main(["post.py", "ac", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["phase_deg"]) == pytest.approx(math.degrees(math.atan(500e3 / 20e6)), rel=0.01)

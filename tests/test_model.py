@@ -247,11 +247,32 @@ def test_noise_from_a_known_spectrum(tmp_path):
     assert values["inoise_rms_na"] == pytest.approx(64e-3 * math.sqrt(490e3), rel=1e-6)
 
 
+def run_noise(folder):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "model", "noise.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
 def test_noiseless_poly_resistor_fails(tmp_path):
     write_noise_raw(tmp_path / "noise.raw", 1e-12)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "noise.py"), str(tmp_path)],
-                            capture_output=True, text=True)
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+    result = run_noise(tmp_path)
     assert result.returncode != 0 and "noiseless" in result.stderr
+
+
+def test_noise_prints_its_figures_after_a_newton_operating_point(tmp_path):
+    write_noise_raw(tmp_path / "noise.raw", 6e-9)
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+    result = run_noise(tmp_path)
+    assert result.returncode == 0 and "inoise_100k_pa = 64" in result.stdout
+
+
+@pytest.mark.parametrize("log", [None, "Note: Transient op started\nNote: Transient op finished successfully\n"])
+def test_noise_fails_without_a_newton_operating_point(tmp_path, log):
+    write_noise_raw(tmp_path / "noise.raw", 6e-9)
+    if log:
+        (tmp_path / "run.log").write_text(log)
+    result = run_noise(tmp_path)
+    assert result.returncode != 0 and " = " not in result.stdout
 
 
 def test_truncated_noise_raw_fails(tmp_path):
