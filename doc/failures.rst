@@ -42,12 +42,64 @@ longer than ngspice's transient fallback.
 Fixes: the dummy is parked by small switches while CAL is low, first at VSS and now as described
 under "Dummy parked at VSS kicked the electrodes". The bench reference is a PMOS mirror fed by a
 current that rises with AVDD and gives way near 0 V. The VMID divider draws 4.2 uA, for a 0.77 us
-time constant. The decks ask for the transient fallback over 30 us with 10 ns steps, which found
-the operating point at all four corners. With 20 ns to 100 ns steps it stopped with "timestep too
-small" at some corners. Gmin and source stepping still fail on the whole driver, so its operating
-point comes from the transient fallback. The thd bench starts its transient from the same
-operating point rather than from a supply ramp, which had stalled on the bench reference at low
-AVDD.
+time constant. The decks then asked for the transient fallback over 30 us with 10 ns steps, which
+found the operating point at all four corners. With 20 ns to 100 ns steps it stopped with
+"timestep too small" at some corners. Gmin and source stepping still failed on the whole driver,
+so its operating point came from the transient fallback until the decks moved to Newton, as
+described under "Newton could not start the whole driver from 0 V". The thd bench starts its
+transient from the same operating point rather than from a supply ramp, which had stalled on the
+bench reference at low AVDD.
+
+Newton could not start the whole driver from 0 V
+------------------------------------------------
+
+With the transient fallback turned off, the ac deck got no operating point at tt: Newton, gmin
+stepping and source stepping all failed, in about 20 s. Four things stopped Newton.
+
+#. The kit's PSP model has no voltage limiting. Newton's first step is linearized about 0 V on
+   every node the deck gives no value, AVDD and DVDD included, and there every PMOS source under
+   its cascode and every mirror diode fed by a current has almost no conductance. The first step
+   sent such nodes to kilovolts (the bias cell alone, fed from a 10 uA source, put IBIAS and NB at
+   6 MV), and the models returned NaN from the second step on.
+#. Gmin stepping crossed two folds. With the whole driver it stopped at 1.4e-7 S per node, where
+   that load on the power-on monitor's 2.2 Mohm timer moves it through its threshold and the
+   level shifters' latches turn over. With the monitor and shifters replaced by fixed levels it
+   stopped at 6.7e-7 S, where the master's bias has collapsed under the load (G at 3.2 V, OUTP
+   near VSS). Source stepping stopped at 1.67 % of the supplies.
+#. In drive the comparator's inputs are parked at VSS, which cuts its pair off and left mir and x
+   to leakage. x came out anywhere from 2.0 V to 3.1 V over the corners, with COMP high, against
+   x at 1.1 V and COMP low at the end of the 30 us fallback.
+#. In calibration both switches of each VSS park stack of the load switch are open, so the stack
+   middle (dsp, dsn) was held by leakage alone. Newton reaches a leakage node in steps of about
+   nkT/q, and with values given for these nodes the calibration runs took up to 200 iterations.
+
+Fixes:
+
+* A leaker on the comparator's mir (0.15/40 um, gate on IBN, 3 nA at tt, about 0.04 mV of input
+  offset) holds x at AVDD in drive, so stage 2 is low and draws nothing. The first try put the
+  leaker on x, which held x at VSS and added stage 2's sink to the drive current, 1.5848 mA to
+  1.5925 mA in the system bench at tt.
+* A keeper from each stack middle to VSS, gated by DRIVEB. At 1/0.6 um it pulled 0.65 pC from
+  LOADP through XM13 while DRIVE and DRIVEB overlap at the connecting edge (q_connect_pc from
+  -0.098 pC to -0.749 pC at tt). At 0.15/20 um it is -0.121 pC.
+* Every driver deck gives Newton a start from the bias plan, shared in bench/driver.inc: each bias
+  line, PMOS stack node, gain node, load node and logic state, and both supplies, about 100 nodes,
+  written in terms of vdd, dvdd and cal. The model's block decks carry the same values for their
+  own blocks. The common sources of the input pairs get no value, because a hint there must be
+  right to a few kT/q. One at 0.753 vdd on the master's pairs, 0.14 V off over the corners, made
+  Newton fail at tt with 3.6 V and -40 C.
+* optran with a step of 0 turns the fallback off, and itl1 is 300. The post scripts and the model
+  bench fail when ngspice's log shows the fallback, a failed operating point or a nodeset on a
+  node that the netlist does not have, which ngspice otherwise skips with a warning.
+
+The system bench's figures at tt are unchanged (cal_cycles 55.501, idc_ua 0.028952, iload_pp_ua
+500.28, idd_ma 1.5848, schematic cells and extracted master, --samples 0). The ac figures at tt
+moved by less than 1e-8 deg and 1e-8 %. The master's block deck moved its model parameters by up to
+4e-5, because the fallback had left G short of settled (12 Mohm with 6.6 pF against 30 us).
+Measured as ngspice's user time on the decks of the run folders, one core with the machine loaded,
+an ac run at tt fell from 48 s to 2 to 6 s, a loop run from 132 s to 4 s and a thd run from 54 s to
+14 to 18 s. Each ac analysis still solves its own operating point, so the loop deck, which no
+longer calls reset, solves it twice, by Newton from the same start.
 
 System bench over its CPU budget
 --------------------------------
