@@ -29,9 +29,9 @@ XM14 dsp CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
 XM15 DUMN DRIVE dsn VSS sg13_hv_nmos w=1u l=0.6u
 XM16 dsn CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
 * Both switches of a stack are open in calibration, which left its middle held by leakage alone.
-* The keeper is weak because DRIVE rises before DRIVEB falls at the connecting edge. A 1u/0.6u
-* keeper pulled 0.65 pC from LOADP to VSS through XM13 in that overlap.
-XM21 dsp DRIVEB VSS VSS sg13_hv_nmos w=0.15u l=20u     $ a few uA at most, holds the stack middle at VSS in calibration
+* The keeper is weak because DRIVE and DRIVEB overlap at the connecting edge. A 1u/0.6u keeper
+* pulled 0.65 pC from LOADP to VSS through XM13 in that overlap.
+XM21 dsp DRIVEB VSS VSS sg13_hv_nmos w=0.15u l=20u     $ 1/200 of the W/L of XM14, stack middle at VSS in calibration
 XM22 dsn DRIVEB VSS VSS sg13_hv_nmos w=0.15u l=20u
 
 * load nodes at VMID in power-down
