@@ -59,7 +59,9 @@ set wr_vecnames
 * doubled the deck's time points. The bridges carry the logic's timing as events, so the analog
 * side keeps the default of the other decks.
 set xtrtol=7
-tran 20n 100u 0 100n
+* 50 ns steps at most. With 100 ns, one run in 36 still took a step across the power-on monitor's
+* release at ff_cold from which no step converged, and 108 runs of the first 8 us with 50 ns did not.
+tran 20n 100u 0 50n
 let iload = i(vil)
 let idd = -i(vavdd)
 let vdum = v(xdut.xcore.dump) - v(xdut.xcore.dumn)
