@@ -31,7 +31,8 @@ CPADN ELN 0 0.5p
 VIL ELP ELA 0
 RL ELA ELN {rload}
 
-.option method=gear reltol=1e-4
+* pivtol and trtol as in the system bench, which says why
+.option method=gear reltol=1e-4 pivtol=1e-20
 * refine=10 gives a step and a step limit ten times finer, to show that the peak does not depend on them
 .tran {10n/refine} 45u 0 {50n/refine}
 * the nine shifters' outputs, which must sit at their forced levels while DVDD is absent
@@ -44,6 +45,7 @@ RL ELA ELN {rload}
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 run
 let iload = i(vil)
 wrdata powerup.dat iload v(avdd) v(dvdd) v(ready) v(xdut.xcore.pd_h) v(xdut.xcore.pdb_h) v(xdut.xcore.cal_h) v(xdut.xcore.calb_h) v(xdut.xcore.drive_h) v(xdut.xcore.driveb_h) v(xdut.xcore.t5_h) v(xdut.xcore.t5b_h) v(xdut.xcore.t4_h) v(xdut.xcore.t4b_h) v(xdut.xcore.t3_h) v(xdut.xcore.t3b_h) v(xdut.xcore.t2_h) v(xdut.xcore.t2b_h) v(xdut.xcore.t1_h) v(xdut.xcore.t1b_h) v(xdut.xcore.t0_h) v(xdut.xcore.t0b_h)

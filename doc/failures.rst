@@ -129,7 +129,21 @@ own deck with the machine loaded:
 A 200 ns step limit in place of 100 ns gave 158 s and moved the peak-to-peak current by 0.1 uA.
 It was not taken.
 
-The bench now takes about 296 s of one core at tt with the machine loaded (with cshunt, see below), against 90 s, and is listed in the pending list.
+With cshunt (see below) the bench took about 296 s of one core at tt with the machine loaded. The
+profile of the 36 sign-off runs, eight at a time (``doc/system_profile_before.txt``), found 380 s
+at tt and 700 s at ss_cold sample 4, with nine tenths of the time in the 56 calibration cycles.
+Four causes were found and mended, in this order (``doc/simulation_cost.rst``):
+
+#. The kit buffers in front of the clock and enable bridges drove nothing analog. The sources now
+   feed the bridges with a gate's input capacitance on the nets, which took the time points at tt
+   from 21,086 to 11,061.
+#. ngspice sets trtol to 1 for the whole circuit once an XSPICE device is present. The deck sets
+   it back to the default of 7 (xtrtol), which nearly halved the time points again.
+#. At ss_cold and ff_cold the matrix ordering made at the first time point, with every supply at
+   zero, rejected the tiny diagonal pivots and gave eight times the fill-in of tt, so the
+   factorisation took 60 % of the run. pivtol 1e-20 keeps them, and a run at ss_cold costs about
+   what one at tt does.
+#. cshunt was replaced by the causes of the stops it hid (next entry).
 
 THD amplitude read too early
 ----------------------------
@@ -242,8 +256,9 @@ The bench reference drew a current in proportion to AVDD from the PMOS diode of 
 ff_cold_wcs, 0.39 us into the supply ramp, the diode could not yet carry it, and the system bench
 stopped with a time step too small at PREF. The reference now comes up once AVDD passes about
 1.6 V, as a bandgap with its start-up would, and is exactly 10 uA at every supply of the range.
-With that alone the run still stopped at PREF, 9 us in. PREF now has 1 pF to AVDD, as a
-reference's output would, and the run completes.
+With that alone the run still stopped at PREF, 9 us in. PREF then got 1 pF to AVDD, as a
+reference's output would, and the run completed. Once cshunt was taken out of the system bench,
+the first ramp trials stopped at PREF, and the capacitor now goes to VSS (see the next entry).
 
 Mismatch runs of the system bench stopped by the simulator
 ----------------------------------------------------------
@@ -251,16 +266,28 @@ Mismatch runs of the system bench stopped by the simulator
 With the extracted master, the repaired benches and reltol back at 1e-4, 8 of the 32 mismatch runs
 of the system bench (samples at tt, ss_cold and ff_cold) still stopped with a time step too small,
 0.40 to 0.57 us into the supply ramp with AVDD near 0.7 V, or at 5.6 to 6.8 us as the power-on
-monitor released the level shifters. Which samples failed moved with the bench reference's form
-and the ramp's shape, and a larger iteration limit (itl4 50) or a 1e12 ohm shunt on every node
-mended only some of them. The last node to move was the monitor's inverter chain and the level
-shifters' force inputs, all in weak inversion at that supply. The bench now sets cshunt to 10 fF on
-every node, and each of the 36 runs of the sign-off (and the ff_cold_wcs crossing) ran through its
-first 8 us. A fault in the circuit was not found. The level shifters' latch dip, still open, is the
-likeliest place to look. The shunt leaves the rows' figures where they were at tt (DC current
-0.0290 uA, 500.28 uA peak-to-peak, 1.585 mA), but it adds charge at the fast nodes. The printed
-handover charge went from -0.33 to -0.49 pC and the common-mode error during the search from
-17.5 to 22.7 mV.
+monitor released the level shifters. A shunt of 10 fF on every node (cshunt) carried them through,
+and no circuit fault was found then. It added charge at every fast node, which moved the printed
+handover charge from -0.33 to -0.49 pC and the common-mode error during the search from 17.5 to
+22.7 mV.
+
+The stops came back when cshunt was taken out, and each had a cause of its own, found by running
+the first 16 us of all 36 runs under each change:
+
+- The small switching cells (level_up, level_down, por) had no wiring on their nets, only their
+  devices' capacitance. In the ramp their inverters and latches pass through weak inversion
+  together, and with 3 fF a net 7 of 16 trial runs still stopped. Each of their nets now carries
+  an estimated 10 fF of wiring, with which none of the 36 stopped in the ramp.
+- The first ramp trials without cshunt stopped with "trouble with node pref", and the bench
+  reference's decoupling was moved from AVDD to VSS. With the cells still bare that did not stop
+  the failures, and with the wiring above it was not tried back at AVDD, so its share is not known.
+- At the monitor's release, PS0 to PS5 of the trim DAC float between two devices that are off.
+  They now carry the wiring of the array's straps (10 fF each, like the DAC's other inner nets).
+- The solver's absolute tolerances, relaxed to 0.1 nA and 10 uV for speed when the bench was first
+  written, let a point in the monitor's slow release be accepted inexactly at ff_cold, and no
+  step from it converged. abstol and vntol are back at ngspice's defaults. With 100 ns steps one
+  run in 36 still stopped there, and with 50 ns none of 108 runs of the first 8 us did (the 36 runs
+  at three first steps).
 
 Empty slack report from the logic's flow
 ----------------------------------------
