@@ -24,10 +24,17 @@ XM9 DUMP DRIVEB dmp VSS sg13_hv_nmos w=1u l=0.6u
 XM10 dmp CALB VMID VSS sg13_hv_nmos w=1u l=0.6u
 XM11 DUMN DRIVEB dmn VSS sg13_hv_nmos w=1u l=0.6u
 XM12 dmn CALB VMID VSS sg13_hv_nmos w=1u l=0.6u
-XM13 DUMP DRIVE dsp VSS sg13_hv_nmos w=1u l=0.6u
-XM14 dsp CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
-XM15 DUMN DRIVE dsn VSS sg13_hv_nmos w=1u l=0.6u
-XM16 dsn CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
+
+* dummy to VSS in drive
+* The dummy drains through a resistor. Switched straight to VSS at the handover, DUMP and DUMN fell
+* 1.5 V in a nanosecond and pulled the comparator's tail 0.14 V below VSS. The CALB switch sits on
+* the dummy side, so the node between the switches is left at VMID, not at VSS, when CALB falls.
+XR13 DUMP drp VSS rhigh w=0.5u l=36u                         $ 117 kohm at res_typ, DUMP falls in about 30 ns
+XM13 drp CALB dsp VSS sg13_hv_nmos w=1u l=0.6u               $ full-swing gate, small beside the resistor
+XM14 dsp DRIVE VSS VSS sg13_hv_nmos w=1u l=0.6u              $ full-swing gate, small, dsp floats in calibration
+XR15 DUMN drn VSS rhigh w=0.5u l=36u                         $ as XR13
+XM15 drn CALB dsn VSS sg13_hv_nmos w=1u l=0.6u               $ as XM13
+XM16 dsn DRIVE VSS VSS sg13_hv_nmos w=1u l=0.6u              $ as XM14
 
 * load nodes at VMID in power-down
 * the master and slave leave them floating while PD is high
