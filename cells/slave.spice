@@ -36,7 +36,16 @@ XCC CZ LOADN cap_cmim w=26u l=26u                   $ 1 pF
 XRZ A CZ VSS rppd w=1u l=4u                         $ 1.1 kohm, three times 1/gm of XNO, zero in the left half-plane
 
 * power-down
-XSA A PD VSS VSS sg13_hv_nmos w=2u l=0.6u
+* XSA lets A go about 0.5 us after PD falls, once the tails carry current. Released with PD, A had
+* nothing to hold it while the load nodes moved at start-up, and XCC pulled it 0.36 V below VSS.
+XSA A pds VSS VSS sg13_hv_nmos w=2u l=0.6u
+XRS PD pds VSS rhigh w=0.5u l=100u                  $ 324 kohm at res_typ, 0.32 us with XCS
+XCS pds VSS cap_cmim w=26u l=26u                    $ 1 pF
 XSPB PB PDB AVDD AVDD sg13_hv_pmos w=2u l=0.5u
 XSNB IBN PD VSS VSS sg13_hv_nmos w=2u l=0.6u
+
+* IBN decoupling
+* IBN floats at VSS until the bias sources into it, and PCAS falling in the bias kicked it 0.12 V
+* below VSS through the output cascode.
+XCN IBN VSS cap_cmim w=14u l=14u                    $ 0.29 pF, starts the slave 45 ns later
 .ends slave
