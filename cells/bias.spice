@@ -24,8 +24,15 @@ XMPS PSS PB AVDD AVDD sg13_hv_pmos w=32u l=4u ng=4
 XMPSC IB_S PCAS PSS AVDD sg13_hv_pmos w=24u l=1u ng=2
 XMPC PSC PB AVDD AVDD sg13_hv_pmos w=32u l=4u ng=4
 XMPCC IB_C PCAS PSC AVDD sg13_hv_pmos w=24u l=1u ng=2
-XMPD PSD PB AVDD AVDD sg13_hv_pmos w=32u l=4u ng=4
+XMPD PSD PBD AVDD AVDD sg13_hv_pmos w=32u l=4u ng=4
 XMPDC IB_D PCAS PSD AVDD sg13_hv_pmos w=24u l=1u ng=2
+
+* slow start of the trim DAC
+* IB_D comes up about 1.5 us after PD falls, once the master and slave hold the load nodes. The DAC's
+* NMOS sink turns on well before its PMOS array, and released with the others it pulled LOADP and
+* LOADN 0.5 V down while neither amplifier held them.
+XRD PB PBD VSS rhigh w=0.5u l=100u                     $ 324 kohm at res_typ, 1 us with XCD
+XCD PBD AVDD cap_cmim w=45u l=45u                      $ 3 pF
 
 * power-down
 * PD grounds NB, so the reference current flows through XR1 and XMN3 while the mirrors are off.
