@@ -39,6 +39,9 @@ RL ELP ELN {rload}
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
 set filetype=binary
+* trtol back to 7 beside the XSPICE devices, as in the system bench. At ff_cold it saved a quarter
+* of the CPU time, and no excursion moved by more than 8 mV against the run with ngspice's trtol of 1.
+set xtrtol=7
 tran 20n 90u 0 50n
 write stress.raw
 .endc
