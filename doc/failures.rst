@@ -79,6 +79,11 @@ It was not taken.
 
 The bench now takes about 296 s of one core at tt with the machine loaded (with cshunt, see below), against 90 s, and is listed in the pending list.
 
+The repairs of the rail excursions below add seven MIM capacitors and four resistors to the driver
+that the system bench runs. Profiled side by side with the deck before them (scripts/profile.py on
+both tt runs, nominal devices), ngspice took 101.8 s against 96.2 s, with 6,407 time points against
+6,383.
+
 THD amplitude read too early
 ----------------------------
 
@@ -272,3 +277,107 @@ asserted (stress run at ff_cold, 2.2 us). NMOS gates to VSS (4 um by 4 um) kept 
 shifter node within 43 mV of the rails, but DRIVE_H rose 56 mV above AVDD when CAL fell, against
 39 mV with the MIM capacitors, which put 3.656 V on the gate of XM16 in the drive shifter, and they
 cost 24 % in one pair (366 s against 295 s). The cost stays open.
+
+Slave's A below VSS at release
+------------------------------
+
+The figures of this entry and the six after it come from the stress deck at ff_cold
+(``signoff sim runs/review.toml stress --corner ff_cold``, extracted master), run on the cells
+before the repairs and after them, unless an entry names a one-off run. Before them, the net on the slave's Miller capacitor
+XCC, and A with it, went 0.37 V below VSS 0.27 us after PD fell. XSA let A go with PD, but the
+slave's tails carry current only once PB has fallen, about 0.4 us later, because XPPB charges the
+gate of XPO (280 um by 2 um) from 10 uA. In that time the load nodes fell by 0.5 V (next entry),
+and XCC carried LOADN's fall onto A, which nothing held.
+
+Fix: XSA takes its gate from PD through 324 kohm and 1 pF, so it holds A at VSS until 0.47 us after
+PD falls at ff_cold, when PB has settled. With the other repairs in place but XSA switched by PD
+itself, A still went 105 mV below VSS (one-off copy of the stress deck, outside the project's
+benches).
+
+Trim DAC start-up pulled the load nodes down
+--------------------------------------------
+
+When PD fell, the trim DAC's NMOS sink came up within 0.2 us, while its PMOS array waited for the
+DAC's PB, which charges 630 um2 of gate from 2.5 uA. For about 0.3 us the DAC sank up to 20 uA from
+LOADP, the dummy carried the step to LOADN, and both load nodes fell 0.55 V while neither amplifier
+held them yet. Besides the slave's A, the fall reached the master's NCO through the gate-drain
+capacitance of XNOC, 30.5 mV below VSS. In a one-off trial with A held and 1 pF on the slave's IBN,
+which started the slave 0.2 us later, the load nodes fell by 1.15 V and NCO went 51.5 mV below VSS.
+
+Fix: the bias drives the DAC's mirror XMPD from PB through 324 kohm, with 3 pF to AVDD, so IB_D
+reaches the DAC 1.5 us after PD falls at ff_cold. By then master and slave hold the load nodes, and
+the logic still waits 16 cycles before its first trial code. A slower master reference, made the
+same way, was tried in a one-off run and dropped, because the master's VCL then rose 0.31 V above AVDD at
+release.
+
+Slave's IBN below VSS at release
+--------------------------------
+
+The slave's IBN (the net IB_S) sits at VSS between the released XSNB and the bias's output cascode,
+which is still off. As the bias starts, its PCAS falls by about 1.2 V, and the cascode's gate-drain
+capacitance took IB_S 115 mV below VSS.
+
+Fix: 0.29 pF from IBN to VSS in the slave, which holds the kick at 28.5 mV and delays the slave's
+start by 45 ns. The comparator's IBN sees the same kick and stays at 42 mV, inside the 50 mV.
+
+Load switch node below VSS through calibration
+----------------------------------------------
+
+In each stack that takes the dummy to VSS in drive, the DRIVE switch sat on the dummy side and the
+CALB switch on the VSS side. When CALB fell at the start of calibration both were off, so the node
+between them floated at VSS, and the falling gate kicked it 0.29 V below VSS, where it stayed until
+drive.
+
+Fix: the CALB switch is on the dummy side. The node then rests at VMID in power-down, and the
+falling gate takes it from there to 0.37 V, where it stays through calibration.
+
+Comparator tail below VSS at the handover
+-----------------------------------------
+
+When CAL fell in drive, both ends of the dummy went to VSS through two 1 um switches in about a
+nanosecond. The inputs' fall coupled the comparator's tail 0.14 V below VSS and x 43 mV above AVDD.
+CALB rises 3 ns before CAL falls, so the same discharge ran through S_D for that time and pulled the
+load nodes 0.3 V down, and their recovery coupled through the S_E gates into DRIVE_H, which rose
+49.8 mV above AVDD.
+
+Fix: a 117 kohm rhigh in series with each stack, so DUMP and DUMN fall in about 30 ns. The tail now
+stays within 9 mV of VSS and DRIVE_H within 6 mV of the rails, and the system bench's handover
+charge at tt went from -0.574 pC to +0.027 pC. A 20 um long DRIVE switch in place of the resistor
+was tried first. Its channel charge, as it turned on, took the floating node between the switches
+to 14.7 V above AVDD in the simulation, and its gate capacitance took DRIVE_H 109 mV above AVDD
+when that node rose at the handover.
+
+COMP pin below VSS at comparator edges
+--------------------------------------
+
+The stress record at ff_cold listed level_down's mid 98 mV below VSS in the AVDD ramp with DVDD
+absent, and the COMP pin 155 mV below VSS at a rising edge of the comparator. Both came from the
+cell before it had estimated wiring. Driven in a one-off run by the comparator's output recorded in
+the stress run, the cell gives 98.7 mV and 151 mV without its wiring, and 37.9 mV and 58.3 mV with
+10 fF on each net. The whole stress run with the wiring still took COMP 57 mV below VSS. XM1 has
+the full AVDD on its gate, so mid falls in about 0.1 ns, and the fall couples through XM3 and XM4
+into OUT before XM4 pulls it up.
+
+With 24 fF on OUT alone, the repaired driver's comparator output fell from AVDD in 0.74 ns at
+16.5 us, and mid went 71 mV below VSS. XM1 turning off and XM2 turning on both draw their channel
+charge from mid.
+
+Fix: 24 fF on OUT, 53 fF on mid, and XM1 and XM2 at half their width. In the stress run COMP now
+stays within 15.9 mV and mid within 22.8 mV of VSS. In the one-off runs an edge on IN falling in
+0.2 ns moves mid 36 mV below VSS. The delay from IN to OUT grows from 2.8 ns to 17 ns at ss_cold,
+far inside the 1 us clock.
+
+Master's NC near the limit at release
+-------------------------------------
+
+Before the repairs, the master's NC went 49.6 mV below VSS (52.1 mV in the earlier stress record),
+which put 3.65 V across XPNC. In power-down nothing holds the folding nodes FX and FY, and they rest near
+1.3 V. When IBN rises, the folding sinks pull them to VSS about 0.1 us before PN falls and XPNC
+feeds NC, and the gate-source capacitance of XNCX and XNCY pulls NC down by about 70 mV, with
+nothing to restore it. NC had already been left about 20 mV below VSS by the channel charge of XSNC
+when PD fell.
+
+Nothing outside the drawn master removes it. The repairs above leave NC at 48.3 mV and XPNC at
+3.648 V, inside the limits by 1.7 mV and 2 mV. In a one-off run of a copy of the extracted master
+with FX and FY held at VSS by two more power-down switches like XSNC, NC stayed within 22.8 mV of
+VSS. That is what the master would need at its next layout.
