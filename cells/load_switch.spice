@@ -24,15 +24,22 @@ XM9 DUMP DRIVEB dmp VSS sg13_hv_nmos w=1u l=0.6u
 XM10 dmp CALB VMID VSS sg13_hv_nmos w=1u l=0.6u
 XM11 DUMN DRIVEB dmn VSS sg13_hv_nmos w=1u l=0.6u
 XM12 dmn CALB VMID VSS sg13_hv_nmos w=1u l=0.6u
-XM13 DUMP DRIVE dsp VSS sg13_hv_nmos w=1u l=0.6u
-XM14 dsp CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
-XM15 DUMN DRIVE dsn VSS sg13_hv_nmos w=1u l=0.6u
-XM16 dsn CALB VSS VSS sg13_hv_nmos w=1u l=0.6u
-* Both switches of a stack are open in calibration, which left its middle held by leakage alone.
-* The keeper is weak because DRIVE and DRIVEB overlap at the connecting edge. A 1u/0.6u keeper
-* pulled 0.65 pC from LOADP to VSS through XM13 in that overlap.
-XM21 dsp DRIVEB VSS VSS sg13_hv_nmos w=0.15u l=20u     $ 1/200 of the W/L of XM14, stack middle at VSS in calibration
-XM22 dsn DRIVEB VSS VSS sg13_hv_nmos w=0.15u l=20u
+
+* dummy to VSS in drive
+* The dummy drains through a resistor. Switched straight to VSS at the handover, DUMP and DUMN fell
+* 1.5 V in a nanosecond and pulled the comparator's tail 0.14 V below VSS. The CALB switch sits on
+* the dummy side, so the node between the switches is left at VMID, not at VSS, when CALB falls.
+XR13 DUMP drp VSS rhigh w=0.5u l=36u                         $ 117 kohm at res_typ, DUMP falls in about 30 ns
+XM13 drp CALB dsp VSS sg13_hv_nmos w=1u l=0.6u               $ full-swing gate, small beside the resistor
+XM14 dsp DRIVE VSS VSS sg13_hv_nmos w=1u l=0.6u              $ full-swing gate, small
+XR15 DUMN drn VSS rhigh w=0.5u l=36u                         $ as XR13
+XM15 drn CALB dsn VSS sg13_hv_nmos w=1u l=0.6u               $ as XM13
+XM16 dsn DRIVE VSS VSS sg13_hv_nmos w=1u l=0.6u              $ as XM14
+* Both switches of a stack are open in calibration, which leaves the middle with no DC path, and
+* Newton cannot place it. A weak keeper ties it to the dummy's side there. It is weak because
+* DRIVE and DRIVEB overlap at the connecting edge, when it and XM14 are both on.
+XM21 dsp DRIVEB drp VSS sg13_hv_nmos w=0.15u l=20u          $ weak, under 5 uA from DUMP through the 117 kohm in the overlap
+XM22 dsn DRIVEB drn VSS sg13_hv_nmos w=0.15u l=20u
 
 * load nodes at VMID in power-down
 * the master and slave leave them floating while PD is high
