@@ -1,16 +1,17 @@
 * Calibration logic between bridges, behind kit buffers on DVDD
-* The deck defines the d_cosim model named logic and drives CLK and EN through its own source resistance.
+* The deck defines the d_cosim model named logic, drives EN through its own source resistance and
+* brings the clock as the digital net dclk, through bridge_in from an analog CLK or from a digital
+* oscillator where no analog block sees the clock.
 
 * input gates
-* COMP and READY see the load of a kit gate. Clock and enable reach only the bridge, so their
-* sources drive it directly, with a gate's input capacitance left on the net. Through kit
-* buffers every clock edge was resolved in steps of tens of picoseconds.
+* COMP and READY see the load of a kit gate. Enable reaches only the bridge, so its source drives
+* it directly, with a gate's input capacitance left on the net. Through kit buffers every edge was
+* resolved in steps of tens of picoseconds.
 XBRDY LREADY READY DVDD 0 sg13g2_buf_1
 XBCMP LCOMP COMP DVDD 0 sg13g2_buf_1
-CCLK CLK 0 2.3f
 CEN EN 0 2.3f
 
-AIN [CLK EN LREADY LCOMP] [dclk den dready dcomp] bridge_in
+AIN [EN LREADY LCOMP] [den dready dcomp] bridge_in
 * one threshold at half DVDD, where the kit gate that clock and enable once passed switches
 .model bridge_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=100p fall_delay=100p
 * trim5 and pd come inverted from the model, so the operating point already sees the reset state

@@ -23,6 +23,9 @@ REN ENS EN 1k
 * logic model that wakes with the electrodes connected, powered and code 000000
 .model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim_wake.so" delay=500p
 .include bench/logic.inc
+* the analog clock reaches the logic through the same bridge, with a gate's input capacitance
+CCLK CLK 0 2.3f
+ACLK [CLK] [dclk] bridge_in
 
 XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + CAL DRIVE PD COMP READY excitation_driver

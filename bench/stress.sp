@@ -24,6 +24,9 @@ REN ENS EN 1k
 * calibration logic
 .model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=500p
 .include bench/logic.inc
+* the analog clock reaches the logic through the same bridge, with a gate's input capacitance
+CCLK CLK 0 2.3f
+ACLK [CLK] [dclk] bridge_in
 
 * driver, electrode pads, the body's leakage and the load
 XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0

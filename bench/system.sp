@@ -17,18 +17,25 @@ BSIGN VCM SIGN V = {voff/2} + {vpk/2} * sin(2*pi*{fsig}*(time-{tsig})) * (time >
 RSIGP SIGP VINP 50
 RSIGN SIGN VINN 50
 
-* clock and enable, 1 kohm sources with 5 ns edges into the logic's input bridge
-* en rises half-way between clock edges
-* The clock runs from 1.5 us before en to edge 58, one after the handover. The supplies are
-* ideal, so in drive nothing analog sees it, and its edges were most of the deck's time points.
-VCLK CLKS 0 pulse(0 {dvdd} 10.5u 5n 5n 495n 1u 60)
-RCLK CLKS CLK 1k
+* enable, a 1 kohm source with a 5 ns edge into the logic's input bridge, half-way between clock edges
 VEN ENS 0 pwl(0 0 12u 0 12.005u {dvdd})
 REN ENS EN 1k
 
 * calibration logic
 .model logic d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=500p
 .include bench/logic.inc
+
+* The 1 MHz clock reaches the logic alone, and the supplies are ideal, so no analog block sees it.
+* It is a digital oscillator, whose edges are events and not time points: as a 5 ns source edge
+* they were most of the deck's time points. Rising edges reach the logic 0.5 us into each
+* microsecond and 2.6 ns late, where a 5 ns pad edge crosses half DVDD and passes the bridge
+* (post.py holds the same phase, since the deck cannot record a digital net). d_osc applies no
+* rise or fall delay in this ngspice (measured with a 1 ps bridge), so the 2.6 ns is its phase,
+* -0.936 degrees of the period.
+VCLKF CLKF 0 1
+ACLK CLKF dclk clock
+.model clock d_osc cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=-0.936
++ rise_delay=1p fall_delay=1p
 
 * driver, electrode pads, the body's leakage and the load
 XDUT AVDD 0 DVDD IBIAS VINP VINN ELP ELN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -50,7 +57,7 @@ VRDUM RD1 0 1
 * conductance tiny, keep its diagonal pivots. At ss_cold the default ordering gave eight times the
 * fill-in of tt, and the factorisation took 60 % of the run.
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 pivtol=1e-20
-.save v(CLK) v(EN) v(READY) v(DONE) v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) i(VIL) i(VAVDD) i(VRDUM)
+.save v(EN) v(READY) v(DONE) v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) i(VIL) i(VAVDD) i(VRDUM)
 + v(xdut.xcore.dump) v(xdut.xcore.dumn) v(xdut.loadp) v(xdut.loadn) v(xdut.xcore.vmid)
 .control
 set wr_singlescale
@@ -59,14 +66,15 @@ set wr_vecnames
 * doubled the deck's time points. The bridges carry the logic's timing as events, so the analog
 * side keeps the default of the other decks.
 set xtrtol=7
-* 50 ns steps at most. With 100 ns, one run in 36 still took a step across the power-on monitor's
-* release at ff_cold from which no step converged, and 108 runs of the first 8 us with 50 ns did not.
+* 50 ns steps at most. With 100 ns, runs at ff_cold stopped with a time step too small at the
+* power-on monitor's release, and others at the handover on edge 57, where the logic's first event
+* after a long step meets the 200 ps edge of its output bridge. 36 runs with 50 ns did not stop.
 tran 20n 100u 0 50n
 let iload = i(vil)
 let idd = -i(vavdd)
 let vdum = v(xdut.xcore.dump) - v(xdut.xcore.dumn)
 let rdum = -1/i(vrdum)
 let vcmerr = (v(xdut.loadp) + v(xdut.loadn))/2 - v(xdut.xcore.vmid)
-wrdata system.dat v(clk) v(en) v(ready) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) iload idd vdum rdum vcmerr
+wrdata system.dat v(en) v(ready) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) iload idd vdum rdum vcmerr
 .endc
 .end

@@ -148,6 +148,38 @@ def resample_periods(time, signal, period, start, count, points=512):
     return np.interp(grid, time, signal)
 
 
+def periodic_fit(time, signal, period, start, count, harmonics=10):
+    """Least-squares Fourier series of whole periods from start, on the simulator's own points.
+
+    Returns complex coefficients c[0..harmonics], the signal being the real part of
+    sum c[k] exp(j 2 pi k (t - start) / period). Unlike a linear interpolation it keeps a peak
+    that falls between two time points.
+    """
+    stop = start + count * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2 * (2 * harmonics + 1):
+        raise MeasureError(f"{int(window.sum())} points cannot hold {harmonics} harmonics")
+    samples = signal[window]
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the signal is not finite in the window")
+    phase = 2 * np.pi * (time[window] - start) / period
+    columns = [np.ones(phase.size)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * phase), np.sin(k * phase)]
+    solution = np.linalg.lstsq(np.array(columns).T, samples, rcond=None)[0]
+    return np.concatenate([[solution[0]], solution[1::2] - 1j * solution[2::2]])
+
+
+def series_peak_to_peak(coefficients, points=8192):
+    """Peak-to-peak value of the series that periodic_fit returns, over one period."""
+    phase = 2 * np.pi * np.arange(points) / points
+    harmonic = np.arange(len(coefficients))
+    values = np.real(np.exp(1j * np.outer(phase, harmonic)) @ coefficients)
+    return float(np.max(values) - np.min(values))
+
+
 def thd_db(samples, count):
     """THD of a signal sampled over exactly count periods, harmonics 2 to 10."""
     spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))

@@ -3,6 +3,7 @@
 usage: post.py BENCH [RUN_FOLDER]     (the folder defaults to $SIGNOFF_DIR)
 """
 
+import math
 import os
 import sys
 
@@ -18,6 +19,9 @@ CLOCK_PERIOD = 1e-6
 SINE_START = 70e-6
 DRIVE_START = 80e-6
 DRIVE_PERIODS = 2
+# The logic's clock is a digital oscillator in the deck, which cannot record it. Its rising edges
+# reach the logic this far into each period, as the deck's oscillator sets them.
+CLOCK_PHASE = 0.5e-6 + 2.6e-9
 
 # the centring sink's nominal current, which the dummy carries while CAL is high
 HALF_UNIT = 0.3125e-6
@@ -104,8 +108,14 @@ def loop(folder):
     return figures
 
 
+def clock_edges(after, count):
+    """The first count rising edges of the system deck's clock after a time."""
+    first = math.floor((after - CLOCK_PHASE) / CLOCK_PERIOD) + 1
+    return [CLOCK_PHASE + (first + k) * CLOCK_PERIOD for k in range(count)]
+
+
 def system(folder):
-    columns = ["time", "v(clk)", "v(en)", "v(done)", "iload", "idd", "vdum", "rdum", "vcmerr"]
+    columns = ["time", "v(en)", "v(done)", "iload", "idd", "vdum", "rdum", "vcmerr"]
     bits = [f"v(trim{k})" for k in range(5, -1, -1)]
     data = measure.read_wrdata(os.path.join(folder, "system.dat"), columns + bits)
     time = data["time"]
@@ -114,9 +124,7 @@ def system(folder):
     # clock edges counted from enable
     enable = measure.first_crossing(time, data["v(en)"], level)
     done = measure.first_crossing(time, data["v(done)"], level, after=enable)
-    edge = [enable]
-    while len(edge) <= 58:
-        edge.append(measure.first_crossing(time, data["v(clk)"], level, after=edge[-1] + 1e-9))
+    edge = [enable] + clock_edges(enable, 58)
     dummy = data["vdum"] / data["rdum"]
 
     def integral_between(signal, begin, end):
@@ -141,6 +149,7 @@ def system(folder):
     # drive: whole periods at the end of the run
     start = DRIVE_START
     current = measure.resample_periods(time, data["iload"], 1 / F_DRIVE, start, DRIVE_PERIODS)
+    series = measure.periodic_fit(time, data["iload"], 1 / F_DRIVE, start, DRIVE_PERIODS)
     supply = measure.resample_periods(time, data["idd"], 1 / F_DRIVE, start, DRIVE_PERIODS)
     search = (time >= edge[19]) & (time <= edge[55])
     drive_dc = float(np.mean(current))
@@ -152,7 +161,7 @@ def system(folder):
         "idc_pre_ua": 1e6 * abs(untrimmed),
         "idc_dummy_ua": 1e6 * abs(trimmed),
         "trim_code": measure.code_at(time, [data[bit] for bit in bits], level, time[-1]),
-        "iload_pp_ua": 1e6 * measure.peak_to_peak(current),
+        "iload_pp_ua": 1e6 * measure.series_peak_to_peak(series),
         "idd_ma": 1e3 * float(np.mean(supply)),
         "vcm_cal_mv": 1e3 * measure.peak_magnitude(data["vcmerr"][search]),
         "q_connect_pc": 1e12 * charge(edge[56], edge[57]),

@@ -318,14 +318,14 @@ def test_post_fails_without_its_data(tmp_path):
 
 # whole-bench figures
 
-def system_record(folder, dc_ua, vcm_peak, charges=(-0.6e-12, 0.25e-12)):
+def system_record(folder, dc_ua, vcm_peak, charges=(-0.6e-12, 0.25e-12), enable_at=12e-6):
+    # the deck's clock rises at 0.5026 us into each microsecond and is not recorded
     time = np.linspace(0, 110e-6, 11001)
-    clock = np.where(((time - 0.5e-6) % 1e-6) < 0.5e-6, 1.2, 0.0) * (time >= 0.5e-6)
-    enable = np.where(time > 12e-6, 1.2, 0.0)
-    done = np.where(time > 12e-6 + 55.5e-6, 1.2, 0.0)
+    enable = np.where(time > enable_at, 1.2, 0.0)
+    done = np.where(time > enable_at + 55.5e-6, 1.2, 0.0)
     code = [1.2, 0, 1.2, 0, 0, 1.2]  # 41
     # dummy: 2 uA untrimmed until edge 23, -0.5 uA at the end of the search
-    dummy = np.where(time < 34.5e-6, 2e-6, -0.5e-6)
+    dummy = np.where(time < enable_at + 22.51e-6, 2e-6, -0.5e-6)
     rdum = np.full(time.size, 20e3)
     sine = (time > 70e-6) * 250e-6 * np.sin(2 * np.pi * 100e3 * (time - 70e-6)) + (time > 60e-6) * dc_ua * 1e-6
     # 0.2 us triangles after edge 56 (S_E closes) and edge 57 (S_D opens)
@@ -333,9 +333,9 @@ def system_record(folder, dc_ua, vcm_peak, charges=(-0.6e-12, 0.25e-12)):
         sine = sine + charge / 0.1e-6 * np.clip(1 - np.abs(time - edge_time - 0.1e-6) / 0.1e-6, 0, None)
     search = (time > 29e-6) & (time < 60e-6)
     vcm = np.where(search, vcm_peak * np.sin(2 * np.pi * 1e5 * time), 0.0)
-    columns = [time, clock, enable, np.zeros(time.size), done] + [np.full(time.size, bit) for bit in code]
+    columns = [time, enable, np.zeros(time.size), done] + [np.full(time.size, bit) for bit in code]
     columns += [sine, np.full(time.size, 1.5e-3), dummy * rdum, rdum, vcm]
-    names = ["time", "v(clk)", "v(en)", "v(ready)", "v(done)"] + [f"v(trim{k})" for k in range(5, -1, -1)]
+    names = ["time", "v(en)", "v(ready)", "v(done)"] + [f"v(trim{k})" for k in range(5, -1, -1)]
     names += ["iload", "idd", "vdum", "rdum", "vcmerr"]
     write_table(folder / "system.dat", names, columns)
 
@@ -384,11 +384,55 @@ def test_system_fails_when_done_never_rises(tmp_path):
         post.system(str(tmp_path))
 
 
-def test_system_fails_when_the_clock_stops_before_the_handover(tmp_path):
-    system_record(tmp_path, 0.5, 0.01)
-    zero_column(tmp_path / "system.dat", "v(clk)", after=68.8e-6)
-    with pytest.raises(measure.MeasureError):
+def test_system_fails_when_the_handover_comes_after_the_sine_starts(tmp_path):
+    # enable 1 us late puts edge 58 at 70.5 us, after the sine has started
+    system_record(tmp_path, 0.5, 0.01, enable_at=13e-6)
+    with pytest.raises(measure.MeasureError, match="edge 58"):
         post.system(str(tmp_path))
+
+
+def test_clock_edges_follow_the_deck_phase():
+    assert post.clock_edges(12e-6, 2) == [pytest.approx(12.5026e-6, abs=1e-12), pytest.approx(13.5026e-6, abs=1e-12)]
+    # an edge just passed is not counted again, and one just ahead is
+    assert post.clock_edges(12.5027e-6, 1) == [pytest.approx(13.5026e-6, abs=1e-12)]
+    assert post.clock_edges(12.5025e-6, 1) == [pytest.approx(12.5026e-6, abs=1e-12)]
+
+
+# a Fourier series fitted to a simulator's uneven points
+
+def uneven_points(periods, per_period, seed=3):
+    """Time points 0.6 to 1.4 times the mean step apart, over whole periods of 10 us."""
+    rng = np.random.default_rng(seed)
+    steps = 10e-6 / per_period * rng.uniform(0.6, 1.4, size=int(periods * per_period * 1.5))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= periods * 10e-6 + 2 * steps.max()]
+
+
+def test_periodic_fit_keeps_the_peaks_between_points():
+    time = uneven_points(2, 40)
+    phase = 2 * np.pi * 1e5 * time
+    signal = 3e-6 + 250e-6 * np.sin(phase) + 5e-6 * np.cos(3 * phase)
+    grid = np.linspace(0, 2 * np.pi, 100001)
+    exact = np.ptp(250e-6 * np.sin(grid) + 5e-6 * np.cos(3 * grid))
+    series = measure.periodic_fit(time, signal, 10e-6, 0.0, 2)
+    assert measure.series_peak_to_peak(series) == pytest.approx(exact, rel=1e-6)
+    assert series[0].real == pytest.approx(3e-6, rel=1e-6)
+    assert abs(series[1]) == pytest.approx(250e-6, rel=1e-6)
+    # a line between the points misses the peaks that fall between them
+    linear = np.ptp(measure.resample_periods(time, signal, 10e-6, 0.0, 2))
+    assert exact - linear > 100 * abs(measure.series_peak_to_peak(series) - exact)
+
+
+def test_periodic_fit_fails_on_a_short_or_garbled_record():
+    time = uneven_points(2, 40)
+    signal = np.sin(2 * np.pi * 1e5 * time)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.periodic_fit(time, signal, 10e-6, 5e-6, 2)
+    with pytest.raises(measure.MeasureError, match="cannot hold"):
+        measure.periodic_fit(time[::8], signal[::8], 10e-6, 0.0, 2)
+    signal[30] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.periodic_fit(time, signal, 10e-6, 0.0, 2)
 
 
 # headroom
