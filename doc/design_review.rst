@@ -335,3 +335,120 @@ These findings were raised against the plan for the drawn master, before it was 
        netlist held the extracted master.
      - Row master_phase of ``signoff run signoff/master.toml``: 2.20 deg (tt), 2.17 (ss_cold),
        2.78 (ss_hot), 1.77 (ff_cold), extracted master, limit 4 deg. Met.
+
+Review of the CI cost and of the plan for the drawn slave and trim DAC
+---------------------------------------------------------------------
+
+These findings were raised against the plan's sections on simulation cost and on the drawn slave and
+trim DAC, by reading and arithmetic, before the work on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - DR16
+     - The CPU table priced 40 system runs at 90 s and every transient deck at 15 s. It breaks even
+       at about 113 s a system run, and at the system bench's 296 s the whole CI needs about
+       17,000 s, which does not land on 2 cores.
+     - high
+     - Each run is priced from a profile by phase at the slowest corner, as many at a time as there
+       are cores (``scripts/profile.py``, ``make profile``). The system deck lost what cost time
+       without serving a row (Simulation cost), every small-signal deck reaches its operating point
+       by Newton, and the whole budget is 6,000 s of CPU.
+     - ``make profile`` (``doc/system_profile.txt``, 36 runs, 8 at a time, 8 cores): the slowest
+       system run took 65.8 s of one core (tt sample 5) and the tt run 51.7 s, against 700 s and
+       380 s in ``doc/system_profile_before.txt``. The small-signal decks took 0.4 to 2.7 s each at
+       tt. The whole CI run is in ``doc/simulation_cost.rst``. Met for the system bench; the loop deck still
+       solves its operating point twice (``signoff/pending``).
+   * - DR17
+     - A trim_dac_dc row with nominal devices cannot fail for anything the drawing changes.
+     - medium
+     - The trim DAC's row is the phase at 500 kHz into 1 kohm at code 63, through the ac deck with
+       the code as a parameter.
+     - No fix applies yet. The trim DAC is still a schematic, and its configuration, its row and
+       the ac deck's code parameter come with its drawing. The locked limits are copied into
+       ``signoff/``, and the cell is in the pending list.
+   * - DR18
+     - An array that keeps each unit's source-cascode pair as its own stack gives LVS 126 devices
+       and 63 middle nodes against the schematic's 12 and 6.
+     - medium
+     - Each bit's source-cascode junctions are strapped into one PSk net.
+     - No fix applies yet, for the same reason as DR17. The schematic's PS0 to PS5 now carry
+       10 fF each of estimated strap wiring (Design failures, "Mismatch runs of the system bench
+       stopped by the simulator"), which the drawn straps will replace.
+   * - DR19
+     - The level shifter's latch node dipped 0.27 V below VSS at each input edge at ff_cold, driven
+       through the input NMOS by the kit buffer's 60 ps edge, and a trim shifter with no pull-down
+       would wake with both outputs low.
+     - medium
+     - One level_up cell serves all nine shifters. IN drives only a small inverter, each pull-down
+       gate has a slow stage of its own, and a keeper holds the far latch node while the near one
+       falls (Design failures, "Level shifter latch node below VSS at each input edge").
+     - ``signoff sim runs/review.toml stress --corner ff_cold`` (``doc/stress_ff_cold.txt``,
+       schematic cells with the extracted master): no shifter node beyond a rail by more than
+       21.0 mV, no node of the driver by more than 48.3 mV, largest \|VGS\| 3.621 V and \|VDS\|
+       3.648 V at 3.6 V. ``signoff sim signoff/excitationdriver.toml powerup --corner
+       tt,ss_cold,ss_hot,ff_cold``, and the same with ``--at refine=10``: peak electrode current
+       0.0144 and 0.0141 uA (tt), 0.0110 and 0.0110 (ss_cold), 0.0074 and 0.0074 (ss_hot), 0.0227
+       and 0.0226 (ff_cold), against 1 uA, and every shifter within 1.7 mV of its forced level
+       while DVDD is absent. Met.
+   * - DR20
+     - Moving the master's drawing primitives into a shared module rewrites the master's layout
+       script, so the layout fault's patch no longer applies, and a fault patched into a drawn
+       cell's schematic alone reaches no bench.
+     - medium
+     - The layout fault's patch is made again in the change that moves the primitives, and a
+       circuit fault in a drawn cell patches its layout script and schematic together.
+     - No fix applies yet. The master's script has not moved, and every fault patch applies to
+       this commit (``git apply --check``). The slave and trim DAC are still schematics.
+
+Review of the landed work
+-------------------------
+
+These findings were read from the netlists, runs and datasheet of the work that drew the master and
+built the model, logic bench and flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - C8
+     - The datasheet printed five or six significant figures (0.045565 %, 0.0037051 deg), and gave
+       tt as the corner of the flow's slack, which is the worst over the flow's slow and fast
+       corners.
+     - low
+     - ``scripts/datasheet.py`` rounds every figure to three significant figures, and names the
+       flow's slow and fast corners for the flow rows and RTL for the logic rows.
+     - Its tests (``tests/test_datasheet.py``) and ``doc/datasheet.md`` as made again from the
+       clean-clone CI run. Met.
+   * - C9
+     - The system deck's 110 us held 14,919 time points at tt, most of them on the edges of nets
+       that no analog block sees.
+     - medium
+     - The clock and enable sources drive the logic's bridge directly, with a kit gate's input
+       capacitance on each net and the bridge's threshold at half DVDD. The buffers between the
+       logic and the level shifters stay, because their edges reach the analog blocks.
+     - ``doc/system_profile.txt``: 5,723 time points at tt in the 100 us deck by ngspice's count,
+       against 14,919 in 110 us. The clock is now a digital oscillator on the logic's net, whose
+       edges force no time point (Design failures, "System bench over its CPU budget"). Met.
+   * - C10
+     - The calibration yield of 99.98 % at tt is set by the trim range. The untrimmed DC current
+       has a mean of -2.1 uA against a range centred on zero, so the misses sit 3.6 sigma out on
+       one side (codes reach 3 and 63 in ``doc/cal_yield.txt``).
+     - low
+     - None yet. The cause is the offset of the untrimmed current, which the trim range does not
+       centre on. The DAC's fixed sink (32 units) or the centring sink can move the range by the
+       mean once the slave and trim DAC are drawn and the mean is read again from the extracted
+       cells.
+     - ``make cal`` (``doc/cal_yield.txt``, before this work's circuit changes). Open, recorded
+       here so the centring can follow.

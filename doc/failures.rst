@@ -152,6 +152,37 @@ that the system bench runs. Profiled side by side with the deck before them (scr
 both tt runs, nominal devices), ngspice took 101.8 s against 96.2 s, with 6,407 time points against
 6,383.
 
+After these the calibration still held 44 time points a microsecond at tt. The clock reached only
+the logic, yet each 5 ns source edge set two breakpoints, after each of which ngspice cut the step
+to a tenth and grew it back by doubling, so every edge cost 12 to 16 points: 28 of the 44. The clock
+is now an XSPICE digital oscillator (d_osc) on the logic's net, whose edges are events and force no
+time point, and it runs from the start. Side by side at tt (scripts/profile.py, two at a time) the
+deck took 4,412 time points by ngspice's count and 35.8 s of its CPU with 200 ns steps, against
+7,186 and 49.0 s before. With the 50 ns steps that it keeps, it wrote 4,545 accepted points in
+44.6 s against 5,912 in 55.0 s (ngspice's user time, one run each, four at a time). The figures at tt moved by no more than the clock's timing:
+cal_cycles from 55.5018 to 55.5008, because the bridge used to see the source edge at the first
+time point past half DVDD; idc_ua and idd_ma not at all.
+
+Tried and not taken, each at tt on the run's own deck:
+
+- KLU (``.option klu``). The run had not finished after five minutes, where the sparse solver
+  took 59 s, and was stopped.
+- A 1 us step limit with the source clock. Points fell by 17 % but CPU by 4 %, since each edge then
+  took 16 points and the larger steps more iterations.
+- 200 ns and 100 ns step limits with the digital clock. With 200 ns, 9 of the 36 sign-off runs
+  stopped with a time step too small: five at 5.5 to 6.7 us as the power-on monitor released the
+  shifters (ff_cold and a tt sample), four at 68.5031 us, the logic's first event after edge 57.
+  With 100 ns, three of those nine still stopped at 68.5031 us. With the output bridge's edges at
+  1 ns in place of 200 ps, two of the three that stopped ran through, which points at the first
+  step after a long one meeting a 200 ps ramp. That was not followed further, and the deck keeps
+  50 ns, with which all 36 ran.
+
+At 200 ns the peak-to-peak current read 499.44 uA against 500.36 uA, because the linear
+interpolation between time points cut off the peaks that fell between them. iload_pp_ua is now
+read from a Fourier series (the mean and harmonics 1 to 10) fitted to the points of the two
+measured periods. On the same 50 ns run the two readings differ by 0.05 uA (500.31 and 500.36 uA at
+tt), and on the 200 ns run the fit reads 500.36 uA as well.
+
 THD amplitude read too early
 ----------------------------
 
