@@ -363,8 +363,9 @@ trim DAC, by reading and arithmetic, before the work on them.
      - ``make profile`` (``doc/system_profile.txt``, 36 runs, 8 at a time, 8 cores): the slowest
        system run took 65.8 s of one core (tt sample 5) and the tt run 51.7 s, against 700 s and
        380 s in ``doc/system_profile_before.txt``. The small-signal decks took 0.4 to 2.7 s each at
-       tt. The whole CI run is in ``doc/simulation_cost.rst``. Met for the system bench; the loop deck still
-       solves its operating point twice (``signoff/pending``).
+       tt. The whole CI run on a clean clone took 2,509 s of CPU and 7 minutes on 8 cores, about 22
+       minutes on 2 (``doc/simulation_cost.rst``). Met; the loop deck still solves its operating
+       point twice (``signoff/pending``).
    * - DR17
      - A trim_dac_dc row with nominal devices cannot fail for anything the drawing changes.
      - medium

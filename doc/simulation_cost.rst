@@ -132,4 +132,12 @@ start the whole driver from 0 V").
 Whole CI
 --------
 
-Not measured yet on this change.
+``.ci/run`` on a clean clone of the commit that adds this document's profile, with an empty HOME,
+under ``/usr/bin/time -v`` on this 8-core machine: 7 minutes 6 s of wall time and 2,509 s of CPU
+(2,467 s user and 42 s system), with both configurations ending SIGNOFF PASS. The driver's spec
+check took 337 s of it and its three faults 34 s. The budget is 30 minutes and 6,000 s.
+
+On 2 cores the run would take about 22 minutes. It kept 5.9 cores busy on average, so of its 426 s
+about 300 s ran with all eight cores busy and about 130 s on one, and on two cores the first part
+becomes about 1,190 s. This assumes a core of the same speed; a machine twice as slow stays within
+the 120 minutes.

@@ -221,6 +221,34 @@ def table_after(text, heading, record):
     raise DatasheetError(f"{record} holds no table headed {heading!r}")
 
 
+def stress_extremes(text):
+    """Largest excursion beyond a rail, and the largest |VGS| and |VDS| with their devices, from
+    the record that post.py stress writes: an excursion line, then a table under a 'device' header."""
+    lines = text.splitlines()
+    excursion = [line for line in lines if line.startswith("Largest excursion")]
+    header = [number for number, line in enumerate(lines) if line.startswith("device")]
+    if len(excursion) != 1 or len(header) != 1:
+        raise DatasheetError("the stress record has no excursion line or no device table")
+    found = re.match(r"\s*([0-9.]+) mV on \S", excursion[0].split(":", 1)[-1])
+    if found is None:
+        raise DatasheetError(f"the stress record's excursion line is garbled: {excursion[0]}")
+    devices = []
+    for line in lines[header[0] + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            devices.append((fields[0], float(fields[2]), float(fields[4])))
+        except (IndexError, ValueError) as error:
+            raise DatasheetError(f"the stress record's device row is garbled: {line}") from error
+    if not devices:
+        raise DatasheetError("the stress record holds no device")
+    gate = max(devices, key=lambda device: device[1])
+    drain = max(devices, key=lambda device: device[2])
+    return {"excursion_mv": significant(found.group(1)), "vgs": significant(str(gate[1])),
+            "vgs_device": gate[0], "vds": significant(str(drain[2])), "vds_device": drain[0]}
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__.strip(), file=sys.stderr)
@@ -243,10 +271,7 @@ def main(argv):
         table = row_lines(all_rows, tables)
         noise = table_after(records["model"], "corner     at 100 kHz", RECORDS["model"][0])
         cal_table = table_after(records["cal"], "corner       yield", RECORDS["cal"][0])
-        stress = records["stress"].splitlines()
-        if len(stress) < 3:
-            raise DatasheetError("the stress record holds no device")
-        gate = stress[2].split()
+        stress = stress_extremes(records["stress"])
     except (DatasheetError, measure.MeasureError, KeyError, IndexError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
@@ -322,11 +347,11 @@ no periodic noise analysis. "Of it Rs" is the part that comes from the master's 
 
 ## Reliability
 
-Gates that swing rail to rail see the full AVDD. At ff_cold (3.6 V) the largest |VGS| is
-{gate[2]} V, on {gate[0]}, from the stress bench recorded in `doc/stress_ff_cold.txt`, which is
-above the 3.3 V VGS maximum of the process specification. It should be read as a reliability limit
-of the IP at the top of its supply range. The 0.27 V dip of the level shifter's latch that makes
-the largest figure is open in `signoff/pending` (level-up-dip).
+From the stress bench at ff_cold (3.6 V) recorded in `doc/stress_ff_cold.txt`, no node of the
+driver leaves AVDD or VSS by more than {stress["excursion_mv"]} mV, the largest |VGS| is {stress["vgs"]} V,
+on {stress["vgs_device"]}, and the largest |VDS| {stress["vds"]} V, on {stress["vds_device"]}. Gates that swing rail
+to rail see the full AVDD, above the 3.3 V VGS maximum of the process specification. It should be
+read as a reliability limit of the IP at the top of its supply range.
 
 ## Plots
 

@@ -21,7 +21,7 @@ def fake_project(tmp_path):
     (doc / "mc.txt").write_text("Mismatch records.\n\ntt:\n  system, 2 samples: trim codes 30 to 33\n\nFailed runs: 0\n")
     (doc / "cal_yield.txt").write_text("Calibration yield.\n\ncorner       yield %  worst uA\ntt             99.5     2.0\n\n")
     (doc / "model_sweeps.txt").write_text("Sweeps.\n\ncorner     at 100 kHz pA/rtHz\ntt                      2000.0\n")
-    (doc / "stress_ff_cold.txt").write_text("Stress bench at ff_cold.\nheader\nxdut.xm1 pmos 3.700 1.0 3.6 1.0 0.0\n")
+    (doc / "stress_ff_cold.txt").write_text(STRESS_RECORD)
 
     for run, config in (("driver", "signoff/excitationdriver.toml"), ("master", "signoff/master.toml")):
         spec = tmp_path / run / "spec"
@@ -45,6 +45,34 @@ def fake_project(tmp_path):
     return tmp_path
 
 
+STRESS_RECORD = """Stress bench at ff_cold, written by scripts/post.py stress.
+Largest excursion of a node of the driver beyond AVDD or VSS: 41.7 mV on xdut.a at 1.00 us.
+  xdut.xcore.xa                      41.7 mV on xdut.a at 1.00 us
+device                           type  |VGS| max V   at us  |VDS| max V   at us  |VGS| steady V
+xdut.xm1                         pmos        3.700    1.00        1.200    2.00           3.600
+xdut.xm2                         nmos        1.100    1.00        3.640    2.00           0.500
+"""
+
+
+def test_stress_extremes_pick_the_largest_in_either_order():
+    low = "xdut.xm1 pmos 2.000 1.0 3.300 1.0 0.0"
+    high = "xdut.xm2 nmos 3.100 1.0 1.000 1.0 0.0"
+    head = STRESS_RECORD.split("device ")[0] + "device header\n"
+    for rows in ((low, high), (high, low)):
+        figures = datasheet.stress_extremes(head + "\n".join(rows) + "\n")
+        assert (figures["vgs"], figures["vgs_device"]) == ("3.10", "xdut.xm2")
+        assert (figures["vds"], figures["vds_device"]) == ("3.30", "xdut.xm1")
+        assert figures["excursion_mv"] == "41.7"
+
+
+@pytest.mark.parametrize("text", [STRESS_RECORD.replace("41.7 mV on xdut.a", "many mV"),
+                                  STRESS_RECORD.replace("3.640", "n/a"),
+                                  STRESS_RECORD.split("device ")[0]])
+def test_a_garbled_stress_record_fails(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.stress_extremes(text)
+
+
 def test_datasheet_quotes_the_tables_and_records(tmp_path):
     here = os.getcwd()
     try:
@@ -57,7 +85,8 @@ def test_datasheet_quotes_the_tables_and_records(tmp_path):
     assert "| DC load current before calibration, magnitude, with mismatch | none | 1.00 uA | largest |" in text
     assert "master_layout.png" in text
     assert "2000.0" in text
-    assert "3.700 V, on xdut.xm1" in text
+    assert "the largest |VGS| is 3.70 V,\non xdut.xm1, and the largest |VDS| 3.64 V, on xdut.xm2" in text
+    assert "by more than 41.7 mV" in text
     assert "tt             99.5     2.0" in text
 
 

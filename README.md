@@ -46,15 +46,15 @@ cell of the bench is drawn. The deck it simulates holds the extracted master all
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.43 uA | ss_cold, sample 7 | system |
+| DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.32 uA | ff_cold, sample 5 | system |
 | Calibration cycles, enable to done | at most 80 | 55.5 | every corner | system |
-| Load current peak-to-peak, typical | 490 to 510 uA | 500.3 uA | tt | system |
-| Load current peak-to-peak | 440 to 570 uA | 449.2 uA and 559.2 uA | ss_hot and ff_cold | system |
+| Load current peak-to-peak, typical | 490 to 510 uA | 500.4 uA | tt | system |
+| Load current peak-to-peak | 440 to 570 uA | 449.3 uA and 559.3 uA | ss_hot and ff_cold | system |
 | AVDD supply current, typical | at most 2.2 mA | 1.58 mA | tt | system |
 | Flatness, 10 kHz to 500 kHz, 100 ohm and 1 kohm | at most 1 % | 0.046 % | ss_hot, 100 ohm | ac |
 | Phase delay at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot | ac |
 | Phase delay at 500 kHz, drawn master's own row | at most 4 deg | 2.78 deg | ss_hot | master (Magic's netlist as written) |
-| Output impedance at 10 kHz | at least 1 Mohm | 22.7 Mohm | ff_cold | zout |
+| Output impedance at 10 kHz | at least 1 Mohm | 22.6 Mohm | ff_cold | zout |
 | THD at 100 kHz, 500 uA peak-to-peak, 1 kohm | at most -46 dB | -56.8 dB | ss_hot | thd |
 | Output-stage headroom, 100 ohm and 1 kohm (own row) | at least 50 mV | 118.6 mV | ff_cold, 1 kohm | thd |
 | Catch device below threshold, 100 ohm and 1 kohm (own row) | at least 100 mV | 390 mV | ss_cold, 1 kohm | thd |
@@ -65,9 +65,9 @@ cell of the bench is drawn. The deck it simulates holds the extracted master all
 | Model against transistors, phase at 500 kHz (own row) | at most 0.3 deg | 0.0037 deg | ff_cold | model |
 | Failed checks of the logic testbench, and unknown outputs after reset | 0 and 0 | 0 and 0 | RTL | logic |
 | Routing violations, worst setup and hold slack of the logic | 0, at least 0 ns, at least 0 ns | 0, 799.06 ns, 0.12 ns | slow and fast | flow |
-| Output impedance at 500 kHz (stretch) | at least 200 kohm | 459 kohm | ff_cold | zout |
+| Output impedance at 500 kHz (stretch) | at least 200 kohm | 458 kohm | ff_cold | zout |
 | Load common mode at 100 kHz (stretch) | at most 10 mV | 9.15 mV | ss_cold | thd |
-| DC load current before calibration (printed), largest of the 32 samples | none | 11.5 uA | ff_cold, sample 6 | system |
+| DC load current before calibration (printed), largest of the 32 samples | none | 7.11 uA | ff_cold, sample 5 | system |
 
 The calibration logic routes through the stock OpenROAD flow with 0 violations, 799.06 ns of setup
 slack and 0.12 ns of hold slack, the worst over its slow and fast corners with a 5 % derate
@@ -76,22 +76,26 @@ logic, see `doc/flow.rst`).
 
 The model (`doc/model.rst`) is built at each corner from block benches of the master and the load
 node, and its bench runs the whole driver's ac deck beside it. Note what its 1 % row can show. The
-500 kHz to 10 kHz amplitude ratio is itself within 0.04 % of 1 (0.99965 to 0.99996 from the
+500 kHz to 10 kHz amplitude ratio is itself within 0.04 % of 1 (0.99966 to 0.99996 from the
 transistors, 0.99943 to 0.99983 from the model), so a model with infinite loop gain would also
 agree within 1 %, and the row model_agreement cannot fail on its own. The loop's dynamics show in
-the phase at 500 kHz: 1.778 to 2.779 deg from the model against 1.774 to 2.781 deg from the
+the phase at 500 kHz: 1.778 to 2.779 deg from the model against 1.775 to 2.781 deg from the
 transistors, which the own row model_phase holds to 0.3 deg. The model's output impedance at
 10 kHz is within -2.8 % to +4.9 % of the transistors'. These figures are from the model bench of
 the same CI run, extracted master.
 
-The trim codes of the 32 mismatch samples span 24 to 51, inside the 0 to 63 range. The longer
+The trim codes of the 32 mismatch samples span 21 to 40, inside the 0 to 63 range. The longer
 records of `make mc` (64 samples at tt and at ss_cold, `doc/mc.txt`) give trim codes 20 to 55 and
 at most 0.44 uA in drive, and `make cal` puts the calibration yield at 99.98 % (tt) and 99.99 %
-(ss_cold) over 10,000 draws each (`doc/cal_yield.txt`). The datasheet is `doc/datasheet.md`. The
-system bench takes about 296 s of one core at tt with the machine loaded, against its 90 s budget
-(see `signoff/pending`). The whole CI run on a clean clone took 41 minutes on 8 cores (2,437 s of
-wall time and 18,117 s of CPU), over its 30 minute budget, 37 minutes of it in the driver's spec
-check.
+(ss_cold) over 10,000 draws each (`doc/cal_yield.txt`). The datasheet is `doc/datasheet.md`.
+
+The whole CI run (`.ci/run`) on a clean clone with an empty HOME, under `/usr/bin/time -v`, took
+7 minutes 6 s of wall time and 2,509 s of CPU (2,467 s user, 42 s system) on one 8-core machine,
+against 30 minutes and 6,000 s. On 2 cores the same work would take about 22 minutes: the run kept
+on average 5.9 cores busy, so about 300 s of its wall time ran 8 at a time and about 130 s on one
+core. The system bench's 36 runs took at most 65.8 s of one core each, 8 at a time, against 90 s
+(`make profile`, `doc/system_profile.txt`); the costs and what changed are in
+`doc/simulation_cost.rst`.
 The same benches at the crossings the ranges allow (fast and hot at 3.0 V, and the passives
 against the transistors) are in `doc/crossings.rst`, run once outside CI with `runs/review.toml`.
 The review of the first cut and its repairs are in `doc/design_review.rst`.
@@ -172,5 +176,6 @@ The long records stay out of CI and are committed in `doc/`, each naming its gen
 | `make model` | the model's sweeps from 1 kHz to 10 MHz beside the transistors, and the output current noise | `doc/model_sweeps.txt` and plots |
 | `make cal` | the calibration yield over 10,000 draws, built from the records of `make mc` | `doc/cal_yield.txt` and a plot |
 | `make datasheet` | the datasheet from the last sign-off runs and these records | `doc/datasheet.md` |
+| `make profile` | the system bench's 36 sign-off runs, as many at a time as there are cores, each run again phase by phase | `doc/system_profile.txt` (read in `doc/simulation_cost.rst`) |
 
 The model and its agreement with the transistors are described in `doc/model.rst`.

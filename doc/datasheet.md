@@ -49,31 +49,31 @@ the schematic", because it counts a figure as extracted only when every cell is 
 
 | Parameter | Limit | Worst | Where | View | Bench | State |
 |---|---|---|---|---|---|---|
-| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.4295 uA | ss_cold sample 7 | extracted master | system | met |
-| Clock cycles from enable to calibration done, sine at zero | at most 80 cycles | 55.501 cycles | ss_cold | extracted master | system | met |
-| Load-current amplitude deviation from its 10 kHz value, 10 kHz to 500 kHz | at most 1 % | 0.045565 % | ss_hot rload=100 | extracted master | ac | met |
-| Phase delay from input to load current at 500 kHz into 1 kohm | at most 4 deg | 2.7809 deg | ss_hot rload=1000 | extracted master | ac | met |
-| Output impedance at 10 kHz | at least 1 Mohm | 22.706 Mohm | ff_cold | extracted master | zout | met |
-| THD of the load current at 100 kHz, 500 uA peak-to-peak, into 1 kohm | at most -46 dB | -56.764 dB | ss_hot | extracted master | thd | met |
-| AVDD supply current while driving, typical | at most 2.2 mA | 1.5848 mA | tt | extracted master | system | met |
-| Load current peak-to-peak after calibration, 100 kHz into 1 kohm, typical | at least 490, at most 510 uA | 500.28 uA | tt | extracted master | system | met |
-| Load current peak-to-peak after calibration, 100 kHz into 1 kohm (Rs spread and drift) | at least 440, at most 570 uA | 449.22 uA | ss_hot | extracted master | system | met |
-| Phase margin of the master current loop | at least 45 deg | 75.574 deg | ff_cold cal=0 rload=1000 | extracted master | loop | met |
-| Phase margin of the slave common-mode loop | at least 45 deg | 81.529 deg | ff_cold cal=0 rload=1000 | extracted master | loop | met |
-| Model against transistors, 500 kHz to 10 kHz load-current amplitude ratio | at most 1 % | 0.026226 % | ss_cold | model beside the extracted master | model | met |
-| Failed checks of the self-checking logic bench | at most 0 checks | 0 checks | tt | RTL | logic | met |
-| Output bits unknown after reset | at most 0 bits | 0 bits | tt | RTL | logic | met |
-| Routing violations of the calibration logic | at most 0 violations | 0 violations | tt | routed logic | flow | met |
-| Worst setup slack of the calibration logic, slow and fast corners | at least 0 ns | 799.06 ns | tt | routed logic | flow | met |
-| Worst hold slack of the calibration logic, slow and fast corners | at least 0 ns | 0.12 ns | tt | routed logic | flow | met |
-| Output impedance at 500 kHz | at least 200 kohm | 459.29 kohm | ff_cold | extracted master | zout | met (stretch) |
-| Load common mode, peak, at 100 kHz | at most 10 mV | 9.1548 mV | ss_cold | extracted master | thd | met (stretch) |
-| DC load current before calibration, magnitude, with mismatch | none | 11.536 uA | largest | extracted master | system | printed (stretch) |
-| Peak electrode current from AVDD up with DVDD absent until DVDD is up with enable high, logic waking in its worst state | at most 1 uA | 0.021834 uA | ff_cold | extracted master | powerup | met |
-| Smallest vds above vdsat of the output stage and mirror loads, 500 uA peak-to-peak at 100 kHz | at least 50 mV | 118.62 mV | ff_cold rload=1000 | extracted master | thd | met |
-| Smallest margin of the catch device's gate below its threshold, 500 uA peak-to-peak at 100 kHz | at least 100 mV | 390.04 mV | ss_cold rload=1000 | extracted master | thd | met |
-| Model against transistors, phase at 500 kHz into 1 kohm | at most 0.3 deg | 0.0037051 deg | ff_cold | model beside the extracted master | model | met |
-| Phase delay from drive input to load current at 500 kHz into 1 kohm, with the drawn master extracted | at most 4 deg | 2.7808 deg | ss_hot rload=1000 | extracted master | master | met |
+| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.319 uA | ff_cold sample 5 | extracted master | system | met |
+| Clock cycles from enable to calibration done, sine at zero | at most 80 cycles | 55.5 cycles | tt | extracted master | system | met |
+| Load-current amplitude deviation from its 10 kHz value, 10 kHz to 500 kHz | at most 1 % | 0.0455 % | ss_hot rload=100 | extracted master | ac | met |
+| Phase delay from input to load current at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot rload=1000 | extracted master | ac | met |
+| Output impedance at 10 kHz | at least 1 Mohm | 22.6 Mohm | ff_cold | extracted master | zout | met |
+| THD of the load current at 100 kHz, 500 uA peak-to-peak, into 1 kohm | at most -46 dB | -56.8 dB | ss_hot | extracted master | thd | met |
+| AVDD supply current while driving, typical | at most 2.2 mA | 1.58 mA | tt | extracted master | system | met |
+| Load current peak-to-peak after calibration, 100 kHz into 1 kohm, typical | at least 490, at most 510 uA | 500 uA | tt | extracted master | system | met |
+| Load current peak-to-peak after calibration, 100 kHz into 1 kohm (Rs spread and drift) | at least 440, at most 570 uA | 449 uA | ss_hot | extracted master | system | met |
+| Phase margin of the master current loop | at least 45 deg | 75.6 deg | ff_cold cal=0 rload=1000 | extracted master | loop | met |
+| Phase margin of the slave common-mode loop | at least 45 deg | 81.5 deg | ff_cold cal=0 rload=1000 | extracted master | loop | met |
+| Model against transistors, 500 kHz to 10 kHz load-current amplitude ratio | at most 1 % | 0.0262 % | ss_cold | model beside the extracted master | model | met |
+| Failed checks of the self-checking logic bench | at most 0 checks | 0 checks | RTL, no corner | RTL | logic | met |
+| Output bits unknown after reset | at most 0 bits | 0 bits | RTL, no corner | RTL | logic | met |
+| Routing violations of the calibration logic | at most 0 violations | 0 violations | the flow's slow and fast corners | routed logic | flow | met |
+| Worst setup slack of the calibration logic, slow and fast corners | at least 0 ns | 799 ns | the flow's slow and fast corners | routed logic | flow | met |
+| Worst hold slack of the calibration logic, slow and fast corners | at least 0 ns | 0.120 ns | the flow's slow and fast corners | routed logic | flow | met |
+| Output impedance at 500 kHz | at least 200 kohm | 458 kohm | ff_cold | extracted master | zout | met (stretch) |
+| Load common mode, peak, at 100 kHz | at most 10 mV | 9.15 mV | ss_cold | extracted master | thd | met (stretch) |
+| DC load current before calibration, magnitude, with mismatch | none | 7.11 uA | largest | extracted master | system | printed (stretch) |
+| Peak electrode current from AVDD up with DVDD absent until DVDD is up with enable high, logic waking in its worst state | at most 1 uA | 0.0227 uA | ff_cold | extracted master | powerup | met |
+| Smallest vds above vdsat of the output stage and mirror loads, 500 uA peak-to-peak at 100 kHz | at least 50 mV | 119 mV | ff_cold rload=1000 | extracted master | thd | met |
+| Smallest margin of the catch device's gate below its threshold, 500 uA peak-to-peak at 100 kHz | at least 100 mV | 390 mV | ss_cold rload=1000 | extracted master | thd | met |
+| Model against transistors, phase at 500 kHz into 1 kohm | at most 0.3 deg | 0.00370 deg | ff_cold | model beside the extracted master | model | met |
+| Phase delay from drive input to load current at 500 kHz into 1 kohm, with the drawn master extracted | at most 4 deg | 2.78 deg | ss_hot rload=1000 | extracted master | master | met |
 
 ## DC current before and after trim
 
@@ -117,11 +117,11 @@ no periodic noise analysis. "Of it Rs" is the part that comes from the master's 
 
 ## Reliability
 
-Gates that swing rail to rail see the full AVDD. At ff_cold (3.6 V) the largest |VGS| is
-3.867 V, on xdut.xcore.xlpd.xm14, from the stress bench recorded in `doc/stress_ff_cold.txt`, which is
-above the 3.3 V VGS maximum of the process specification. It should be read as a reliability limit
-of the IP at the top of its supply range. The 0.27 V dip of the level shifter's latch that makes
-the largest figure is open in `signoff/pending` (level-up-dip).
+From the stress bench at ff_cold (3.6 V) recorded in `doc/stress_ff_cold.txt`, no node of the
+driver leaves AVDD or VSS by more than 48.3 mV, the largest |VGS| is 3.62 V,
+on xdut.xcore.xldrv.xm18, and the largest |VDS| 3.65 V, on xdut.xcore.xmast.x24. Gates that swing rail
+to rail see the full AVDD, above the 3.3 V VGS maximum of the process specification. It should be
+read as a reliability limit of the IP at the top of its supply range.
 
 ## Plots
 
