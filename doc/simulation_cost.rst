@@ -42,8 +42,8 @@ In this order, each with its cause in ``doc/failures.rst`` ("System bench over i
 #. iload_pp_ua is read from a Fourier series fitted to the simulator's points, which keeps a peak
    that falls between two of them.
 
-The level shifter's repair (design review DR19) added MIM capacitors, which cost about 6 % of a
-system run in a side-by-side pair.
+The level shifter's repair (design review DR19) added MIM capacitors, which cost 6 % of a system
+run in the last side-by-side pair and 13 to 19 % in two pairs on the earlier cell.
 
 System bench, after
 -------------------
