@@ -139,11 +139,15 @@ def magnitude_at(freq, response, at):
 
 # periodic transients
 
+def check_window(time, begin, end):
+    """Fail unless the window from begin to end lies inside the run's time points."""
+    if begin < time[0] or end > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {begin:g} to {end:g} s lies outside the run")
+
+
 def resample_periods(time, signal, period, start, count, points=512):
     """Uniform samples of whole periods from start, for averages and spectra."""
-    stop = start + count * period
-    if start < time[0] or stop > time[-1] * (1 + 1e-9):
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    check_window(time, start, start + count * period)
     grid = start + np.arange(count * points) * (period / points)
     return np.interp(grid, time, signal)
 
@@ -156,8 +160,7 @@ def periodic_fit(time, signal, period, start, count, harmonics=10):
     that falls between two time points.
     """
     stop = start + count * period
-    if start < time[0] or stop > time[-1] * (1 + 1e-9):
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    check_window(time, start, stop)
     window = (time >= start) & (time <= stop)
     if window.sum() < 2 * (2 * harmonics + 1):
         raise MeasureError(f"{int(window.sum())} points cannot hold {harmonics} harmonics")
@@ -432,8 +435,7 @@ def device_stress(devices, vectors, windows=()):
         raise MeasureError("no time vector")
     inside = np.zeros(time.size, dtype=bool)
     for begin, end in windows:
-        if begin < time[0] or end > time[-1] * (1 + 1e-9):
-            raise MeasureError(f"window {begin:g} to {end:g} s lies outside the run")
+        check_window(time, begin, end)
         inside |= (time >= begin) & (time <= end)
     if windows and not inside.any():
         raise MeasureError("no samples inside the windows")
