@@ -152,7 +152,8 @@ that the system bench runs. Profiled side by side with the deck before them (scr
 both tt runs, nominal devices), ngspice took 101.8 s against 96.2 s, with 6,407 time points against
 6,383.
 
-After these the calibration still held 44 time points a microsecond at tt. The clock reached only
+After these the calibration still held 44 time points a microsecond at tt (system bench, schematic
+cells with the extracted master, as every run of this entry). The clock reached only
 the logic, yet each 5 ns source edge set two breakpoints, after each of which ngspice cut the step
 to a tenth and grew it back by doubling, so every edge cost 12 to 16 points: 28 of the 44. The clock
 is now an XSPICE digital oscillator (d_osc) on the logic's net, whose edges are events and force no
@@ -494,3 +495,19 @@ Nothing outside the drawn master removes it. The repairs above leave NC at 48.3 
 3.648 V, inside the limits by 1.7 mV and 2 mV. In a one-off run of a copy of the extracted master
 with FX and FY held at VSS by two more power-down switches like XSNC, NC stayed within 22.8 mV of
 VSS. That is what the master would need at its next layout.
+
+Datasheet read the stress record's third line as a device
+---------------------------------------------------------
+
+The datasheet's reliability paragraph took the third line of ``doc/stress_ff_cold.txt`` as the
+device with the largest \|VGS\|. The stress record had since gained an excursion line and a line
+per block ahead of its device table, so the datasheet made from the clean-clone CI run first
+printed "mV V, on xdut.xcore.xmast". Its paragraph also still named the level shifter's dip as
+open. The stress record itself had been written before the merge that changed the load switch and
+the comparator.
+
+Fix: ``scripts/datasheet.py`` reads the excursion line and the table under its ``device`` header,
+takes the largest \|VGS\| and \|VDS\| over every row, and fails on a record with either missing
+or a row it cannot read (``tests/test_datasheet.py``). The stress bench was run again at ff_cold on
+the merged circuit (``signoff sim runs/review.toml stress --corner ff_cold``, schematic cells with
+the extracted master) and its record replaced.
