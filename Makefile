@@ -3,14 +3,17 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GDS     := build/layout/master.gds
-MERGED  := build/extracted/master_merged.spice
+DRAWN   := master slave trim_dac
+GDS     := $(DRAWN:%=build/layout/%.gds)
+MERGED  := $(DRAWN:%=build/extracted/%_merged.spice)
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 CORNER_BENCHES := ac zout thd loop system powerup model
 JOBS    ?= $(shell nproc)
 RUN     ?= build/signoff/excitationdriver
-MASTER_RUN ?= build/signoff/master
+CELL_RUNS ?= $(DRAWN:%=build/signoff/%)
 FLOW_GDS := build/flow/results/ihp-sg13g2/cal_sar/base/6_final.gds
+
+.PRECIOUS: build/layout/%.gds
 
 .PHONY: all setup gmid typ corners profile mc model cal datasheet layout layout-png flow flow-png logic test pytest signoff clean
 
@@ -50,24 +53,28 @@ mc: setup cosim $(MERGED)
 	$(SIGNOFF) sim runs/mc.toml dac comparator --corner tt,ss_cold --samples 64 -j $(JOBS) --out build/mc_blocks
 	$(PYTHON) scripts/mc_record.py build/mc build/mc_blocks doc tt,ss_cold 64
 
-# doc/datasheet.md from the last sign-off runs (RUN, MASTER_RUN) and the records in doc/
+# doc/datasheet.md from the last sign-off runs (RUN, CELL_RUNS) and the records in doc/
 datasheet: setup
-	$(PYTHON) scripts/datasheet.py $(RUN) $(MASTER_RUN) doc/datasheet.md
+	$(PYTHON) scripts/datasheet.py doc/datasheet.md $(RUN) $(CELL_RUNS)
 
-# the drawn master: gdstk composes the kit's PCells, then DRC, LVS and the extracted ac bench
-$(GDS): layout/master.py cells/master.spice | setup
-	$(PYTHON) layout/master.py
+# the drawn cells: gdstk composes the kit's PCells, then DRC, LVS and each cell's own bench
+build/layout/%.gds: layout/%.py layout/primitives.py cells/%.spice | setup
+	$(PYTHON) layout/$*.py
 
 # Magic's extraction with each device's fingers merged, which the driver's benches simulate
-$(MERGED): $(GDS) scripts/merge_fingers.py
-	$(SIGNOFF) extract signoff/master.toml master
-	$(PYTHON) scripts/merge_fingers.py build/extracted/master.spice $@
+build/extracted/%_merged.spice: build/layout/%.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
-layout: setup $(GDS)
-	$(SIGNOFF) run signoff/master.toml
+layout: setup $(GDS) $(MERGED)
+	@for cell in $(DRAWN); do \
+		$(SIGNOFF) run signoff/$$cell.toml || exit 1; \
+	done
 
 layout-png: $(GDS)
-	$(PYTHON) layout/png.py $(GDS) doc/master_layout.png 640 master
+	@for cell in $(DRAWN); do \
+		$(PYTHON) layout/png.py build/layout/$$cell.gds doc/$${cell}_layout.png 640 master || exit 1; \
+	done
 
 # cal_sar through the stock OpenROAD flow, from a clean build/flow every time
 flow:

@@ -22,14 +22,13 @@ XRB SB1 SB2 VSS rhigh w=1u l=40u
 
 * mirror load
 * same current density as the output device, so A sits at its VGS with no systematic offset
-XNP P P VSS VSS sg13_hv_nmos w=12u l=1u
-XNQ A P VSS VSS sg13_hv_nmos w=12u l=1u
+XNP P P VSS VSS sg13_hv_nmos w=12u l=1u ng=4       $ four fingers, interdigitated with XNQ
+XNQ A P VSS VSS sg13_hv_nmos w=12u l=1u ng=4
 
 * class-A output
 * 350 uA covers the 250 uA peak signal current
 XPO LOADN PB AVDD AVDD sg13_hv_pmos w=280u l=2u ng=14    $ 35 units
 XNO LOADN A VSS VSS sg13_hv_nmos w=140u l=1u ng=14       $ gm/ID 8
-XWN LOADN VSS cparasitic c=50f
 
 * Miller compensation
 XCC CZ LOADN cap_cmim w=26u l=26u                   $ 1 pF

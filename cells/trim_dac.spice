@@ -67,32 +67,4 @@ XMNHSB AVDD CALB NHC VSS sg13_hv_nmos w=0.5u l=0.6u
 XMPPD PB PDB AVDD AVDD sg13_hv_pmos w=1u l=0.5u
 XMNPD NB PD VSS VSS sg13_hv_nmos w=1u l=0.6u
 
-* estimated wiring
-* The source and cascode nets of a bit run along the array. While PD holds the sources off,
-* PS0 to PS5 float between two devices that are off, and with their device capacitance alone the
-* system bench stopped as the power-on monitor released.
-XCW OUT VSS cparasitic c=15f
-XWPS5 PS5 VSS cparasitic c=10f
-XWPS4 PS4 VSS cparasitic c=10f
-XWPS3 PS3 VSS cparasitic c=10f
-XWPS2 PS2 VSS cparasitic c=10f
-XWPS1 PS1 VSS cparasitic c=10f
-XWPS0 PS0 VSS cparasitic c=10f
-XWPC5 PC5 VSS cparasitic c=10f
-XWPC4 PC4 VSS cparasitic c=10f
-XWPC3 PC3 VSS cparasitic c=10f
-XWPC2 PC2 VSS cparasitic c=10f
-XWPC1 PC1 VSS cparasitic c=10f
-XWPC0 PC0 VSS cparasitic c=10f
-XWPB PB VSS cparasitic c=10f
-XWPCAS PCAS VSS cparasitic c=10f
-XWPCB PCB VSS cparasitic c=10f
-XWPR PR VSS cparasitic c=10f
-XWNB NB VSS cparasitic c=10f
-XWND ND VSS cparasitic c=10f
-XWNP NP VSS cparasitic c=10f
-XWNBB NBB VSS cparasitic c=10f
-XWNS NS VSS cparasitic c=10f
-XWNH NH VSS cparasitic c=10f
-XWNHC NHC VSS cparasitic c=10f
 .ends

@@ -511,3 +511,12 @@ takes the largest \|VGS\| and \|VDS\| over every row, and fails on a record with
 or a row it cannot read (``tests/test_datasheet.py``). The stress bench was run again at ff_cold on
 the merged circuit (``signoff sim runs/review.toml stress --corner ff_cold``, schematic cells with
 the extracted master) and its record replaced.
+
+Trim DAC's bit-5 cascode too far from its well tie
+--------------------------------------------------
+
+The first trim DAC layout drew XMP5C, the 32 unit cascodes of bit 5, as one PCell with an ntap at
+each end. Its middle fingers then lay more than 20 um from a well tie, and DRC failed LU.a.
+
+Fix: ``layout/trim_dac.py`` draws XMP5C as two PCells of 16 fingers side by side, each with its own
+ntaps. LVS merges them back into the schematic's one device.
