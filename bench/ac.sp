@@ -1,5 +1,5 @@
 Excitation driver: drive-input to load-current response
-.param rload=1000 cal=0 acin=1
+.param rload=1000 cal=0 code=32 acin=1
 .include bench/driver.inc
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}

@@ -9,20 +9,28 @@ RSIGP SIGP VINP 50
 RSIGN SIGN VINN 50
 
 * static logic through kit buffers
-* cal=1 is calibration (dummy in), cal=0 is drive (electrodes in), code 32 in both
+* cal=1 is calibration (dummy in), cal=0 is drive (electrodes in), code is the deck's trim code
 VLCAL LCAL 0 {cal*dvdd}
 VLDRV LDRV 0 {(1-cal)*dvdd}
-VLHI LHI 0 {dvdd}
 VLLO LLO 0 0
+.param bit5={floor(code/32)-2*floor(code/64)} bit4={floor(code/16)-2*floor(code/32)}
+.param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+VLT5 LT5 0 {bit5*dvdd}
+VLT4 LT4 0 {bit4*dvdd}
+VLT3 LT3 0 {bit3*dvdd}
+VLT2 LT2 0 {bit2*dvdd}
+VLT1 LT1 0 {bit1*dvdd}
+VLT0 LT0 0 {bit0*dvdd}
 XBCAL CAL LCAL DVDD 0 sg13g2_buf_1
 XBDRV DRIVE LDRV DVDD 0 sg13g2_buf_1
 XBPD PD LLO DVDD 0 sg13g2_buf_1
-XBT5 TRIM5 LHI DVDD 0 sg13g2_buf_1
-XBT4 TRIM4 LLO DVDD 0 sg13g2_buf_1
-XBT3 TRIM3 LLO DVDD 0 sg13g2_buf_1
-XBT2 TRIM2 LLO DVDD 0 sg13g2_buf_1
-XBT1 TRIM1 LLO DVDD 0 sg13g2_buf_1
-XBT0 TRIM0 LLO DVDD 0 sg13g2_buf_1
+XBT5 TRIM5 LT5 DVDD 0 sg13g2_buf_1
+XBT4 TRIM4 LT4 DVDD 0 sg13g2_buf_1
+XBT3 TRIM3 LT3 DVDD 0 sg13g2_buf_1
+XBT2 TRIM2 LT2 DVDD 0 sg13g2_buf_1
+XBT1 TRIM1 LT1 DVDD 0 sg13g2_buf_1
+XBT0 TRIM0 LT0 DVDD 0 sg13g2_buf_1
 CCOMP COMP 0 5f
 CREADY READY 0 5f
 
@@ -59,7 +67,7 @@ RBODYN ELN VCM 100Meg
 * slave
 .nodeset v(xdut.xcore.xslav.pb)={vdd-1.09} v(xdut.xcore.xslav.a)=0.86 v(xdut.xcore.xslav.p)=0.86
 
-* trim DAC at code 32
+* trim DAC, as at code 32
 .nodeset v(xdut.xcore.xdac.nb)=0.82 v(xdut.xcore.xdac.pb)={vdd-1.01} v(xdut.xcore.xdac.pcas)={vdd-1.36}
 .nodeset v(xdut.xcore.xdac.pr)={vdd-0.39} v(xdut.xcore.xdac.pcb)={vdd-0.39}
 .nodeset v(xdut.xcore.xdac.ps5)={vdd-0.39} v(xdut.xcore.xdac.ps4)={vdd-0.39} v(xdut.xcore.xdac.ps3)={vdd-0.39}
@@ -81,12 +89,12 @@ RBODYN ELN VCM 100Meg
 .nodeset v(xdut.xcore.xlpd.in_n)={dvdd} v(xdut.xcore.xlpd.out_n)={vdd} v(xdut.xcore.xlpd.outb_n)=0
 .nodeset v(xdut.xcore.xlcal.in_n)={(1-cal)*dvdd} v(xdut.xcore.xlcal.out_n)={(1-cal)*vdd} v(xdut.xcore.xlcal.outb_n)={cal*vdd}
 .nodeset v(xdut.xcore.xldrv.in_n)={cal*dvdd} v(xdut.xcore.xldrv.out_n)={cal*vdd} v(xdut.xcore.xldrv.outb_n)={(1-cal)*vdd}
-.nodeset v(xdut.xcore.xlt5.in_n)=0 v(xdut.xcore.xlt5.out_n)=0 v(xdut.xcore.xlt5.outb_n)={vdd}
-.nodeset v(xdut.xcore.xlt4.in_n)={dvdd} v(xdut.xcore.xlt4.out_n)={vdd} v(xdut.xcore.xlt4.outb_n)=0
-.nodeset v(xdut.xcore.xlt3.in_n)={dvdd} v(xdut.xcore.xlt3.out_n)={vdd} v(xdut.xcore.xlt3.outb_n)=0
-.nodeset v(xdut.xcore.xlt2.in_n)={dvdd} v(xdut.xcore.xlt2.out_n)={vdd} v(xdut.xcore.xlt2.outb_n)=0
-.nodeset v(xdut.xcore.xlt1.in_n)={dvdd} v(xdut.xcore.xlt1.out_n)={vdd} v(xdut.xcore.xlt1.outb_n)=0
-.nodeset v(xdut.xcore.xlt0.in_n)={dvdd} v(xdut.xcore.xlt0.out_n)={vdd} v(xdut.xcore.xlt0.outb_n)=0
+.nodeset v(xdut.xcore.xlt5.in_n)={(1-bit5)*dvdd} v(xdut.xcore.xlt5.out_n)={(1-bit5)*vdd} v(xdut.xcore.xlt5.outb_n)={bit5*vdd}
+.nodeset v(xdut.xcore.xlt4.in_n)={(1-bit4)*dvdd} v(xdut.xcore.xlt4.out_n)={(1-bit4)*vdd} v(xdut.xcore.xlt4.outb_n)={bit4*vdd}
+.nodeset v(xdut.xcore.xlt3.in_n)={(1-bit3)*dvdd} v(xdut.xcore.xlt3.out_n)={(1-bit3)*vdd} v(xdut.xcore.xlt3.outb_n)={bit3*vdd}
+.nodeset v(xdut.xcore.xlt2.in_n)={(1-bit2)*dvdd} v(xdut.xcore.xlt2.out_n)={(1-bit2)*vdd} v(xdut.xcore.xlt2.outb_n)={bit2*vdd}
+.nodeset v(xdut.xcore.xlt1.in_n)={(1-bit1)*dvdd} v(xdut.xcore.xlt1.out_n)={(1-bit1)*vdd} v(xdut.xcore.xlt1.outb_n)={bit1*vdd}
+.nodeset v(xdut.xcore.xlt0.in_n)={(1-bit0)*dvdd} v(xdut.xcore.xlt0.out_n)={(1-bit0)*vdd} v(xdut.xcore.xlt0.outb_n)={bit0*vdd}
 .nodeset v(xdut.xcore.pd_h)=0 v(xdut.xcore.pdb_h)={vdd}
 .nodeset v(xdut.xcore.cal_h)={cal*vdd} v(xdut.xcore.calb_h)={(1-cal)*vdd}
 .nodeset v(xdut.xcore.drive_h)={(1-cal)*vdd} v(xdut.xcore.driveb_h)={cal*vdd}

@@ -1,5 +1,5 @@
 Excitation driver: full-swing response at 10 kHz and 500 kHz, 500 uA peak-to-peak
-.param rload=1000 cal=0 fsig=10k tsig=5u
+.param rload=1000 cal=0 code=32 fsig=10k tsig=5u
 .include bench/driver.inc
 
 VAVDD AVDD 0 {vdd}

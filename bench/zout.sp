@@ -1,5 +1,5 @@
 Excitation driver: output impedance between the electrodes
-.param rload=1000 cal=0 acin=0
+.param rload=1000 cal=0 code=32 acin=0
 .include bench/driver.inc
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}

@@ -1,6 +1,8 @@
 """Write doc/datasheet.md from the last sign-off runs and the records in doc/.
 
-usage: datasheet.py DRIVER_RUN MASTER_RUN OUT_FILE
+usage: datasheet.py OUT_FILE DRIVER_RUN CELL_RUN...
+
+A cell's run folder is named after its configuration (build/signoff/slave for signoff/slave.toml).
 """
 
 import csv
@@ -15,17 +17,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 CONFIG = "signoff/excitationdriver.toml"
+CELL_ORDER = ["master", "slave", "trim_dac", "bias", "comparator", "load_switch", "level_up", "level_down", "por"]
 DOC = "doc"
 
-# what each bench simulates
+# benches that simulate no cell netlist
 VIEWS = {
-    "ac": "extracted master",
-    "zout": "extracted master",
-    "thd": "extracted master",
-    "loop": "extracted master",
-    "system": "extracted master",
-    "powerup": "extracted master",
-    "model": "model beside the extracted master",
     "logic": "RTL",
     "flow": "routed logic",
 }
@@ -45,6 +41,8 @@ PLOTS = [
     ("cal_sar_routed.png", "The calibration logic after the stock OpenROAD flow"),
     ("cal_yield.png", "DC load current before and after trim over the mismatch draws"),
     ("master_layout.png", "The drawn master"),
+    ("slave_layout.png", "The drawn slave"),
+    ("trim_dac_layout.png", "The drawn trim DAC"),
 ]
 
 
@@ -80,6 +78,46 @@ def read_rows(config):
             rows[row["name"]] = row
     load(config)
     return rows
+
+
+def load_config(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+
+
+def words(names):
+    names = [name.replace("_", " ").replace("trim dac", "trim DAC") for name in names]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def view_of(config):
+    """What a configuration's deck benches simulate, from its keys.
+
+    A cell with a layout, or one whose merged extraction the configuration includes, is extracted;
+    every other listed or included cell is a schematic.
+    """
+    data = load_config(config)
+    library = data.get("library", {})
+    extracted, schematics = [], []
+    for name in library.get("cells", []):
+        entry = next((c for c in data.get("cell", []) if c.get("name") == name), {})
+        drawn = any(entry.get(k) for k in ("layout", "extracted")) or \
+            (library.get("layout") and entry.get("layout", None) != "")
+        (extracted if drawn else schematics).append(name)
+    for path in data.get("spice", {}).get("include", []):
+        stem = os.path.basename(path).rsplit(".", 1)[0]
+        if path.startswith("build/extracted/") and stem.endswith("_merged"):
+            extracted.append(stem[:-len("_merged")])
+        elif path.startswith("cells/"):
+            schematics.append(stem)
+    if not extracted:
+        return "schematic"
+    ordered = [name for name in CELL_ORDER if name in extracted] + [n for n in extracted if n not in CELL_ORDER]
+    text = f"extracted {words(ordered)}"
+    return text + (", other cells as schematics" if schematics else "")
 
 
 def read_table(path):
@@ -139,14 +177,13 @@ def status_word(status):
     return status
 
 
-def row_lines(rows, tables):
+def row_lines(rows, tables, views):
     lines = ["| Parameter | Limit | Worst | Where | View | Bench | State |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         bench = row["figure"].split(".")[0]
-        found = [table[row["about"]] for table in tables if row["about"] in table]
-        if not found:
-            raise DatasheetError(f"row {name} is in no sign-off table")
-        entry = found[0]
+        if row["about"] not in tables[row["config"]]:
+            raise DatasheetError(f"row {name} is not in the sign-off table of {row['config']}")
+        entry = tables[row["config"]][row["about"]]
         unit = row.get("unit", "")
         # a row with no limit has no worst side, so its largest value is quoted
         bounded = "min" in row or "max" in row
@@ -154,7 +191,9 @@ def row_lines(rows, tables):
         where = entry["Where"] if bounded else "largest"
         where = CORNERLESS.get(bench, where)
         worst = f"{significant(value)} {unit}".strip() if value else "not measured"
-        view = VIEWS.get(bench, "extracted master" if bench == "master" else bench)
+        view = VIEWS.get(bench) or views[row["config"]]
+        if bench == "model":
+            view = f"model beside the {view}"
         state = status_word(entry["Status"]) + (" (stretch)" if row.get("stretch") else "")
         limit = f"{limit_text(row)} {unit}" if ("min" in row or "max" in row) else "none"
         lines.append(f"| {row['about']} | {limit} | {worst} | {where} | {view} | {bench} |"
@@ -250,15 +289,20 @@ def stress_extremes(text):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) < 4:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    driver_run, master_run, out = argv[1:]
+    out, driver_run, cell_runs = argv[1], argv[2], argv[3:]
+    runs = [(CONFIG, driver_run)] + [(f"signoff/{os.path.basename(os.path.normpath(run))}.toml", run) for run in cell_runs]
     try:
         rows = read_rows(CONFIG)
-        tables = [read_table(os.path.join(driver_run, "spec", "table.md")),
-                  read_table(os.path.join(master_run, "spec", "table.md"))]
-        master_rows = read_rows("signoff/master.toml")
+        all_rows, tables, views = {}, {}, {}
+        for config, run in runs:
+            tables[config] = read_table(os.path.join(run, "spec", "table.md"))
+            views[config] = view_of(config)
+            prefix = "" if config == CONFIG else os.path.basename(config)[:-len(".toml")] + ":"
+            for name, row in read_rows(config).items():
+                all_rows[prefix + name] = dict(row, config=config)
         records = {key: read_text(os.path.join(DOC, name)) for key, (name, _) in RECORDS.items()}
         readme = read_text("README.md")
         ports = section(readme, "Ports")
@@ -266,9 +310,7 @@ def main(argv):
         for name, _ in PLOTS:
             if not os.path.exists(os.path.join(DOC, name)):
                 raise DatasheetError(f"plot {name} is missing from {DOC}")
-        all_rows = dict(rows)
-        all_rows.update({f"master:{name}": row for name, row in master_rows.items()})
-        table = row_lines(all_rows, tables)
+        table = row_lines(all_rows, tables, views)
         noise = table_after(records["model"], "corner     at 100 kHz", RECORDS["model"][0])
         cal_table = table_after(records["cal"], "corner       yield", RECORDS["cal"][0])
         stress = stress_extremes(records["stress"])
@@ -282,16 +324,17 @@ def main(argv):
         print("datasheet.py: doc/mc.txt has no summary", file=sys.stderr)
         return 1
     mc_lines = mc_text[mc_text.index("\n\n") + 2:].strip().splitlines()
+    drawn = [os.path.basename(config)[:-len(".toml")] for config, _ in runs[1:]]
     text = f"""# Excitation driver datasheet
 
-Written by `scripts/datasheet.py` (`make datasheet`) from the sign-off runs in `{driver_run}` and
-`{master_run}` and from the records in `doc/`. Edit the generator, not this file.
+Written by `scripts/datasheet.py` (`make datasheet`) from the sign-off runs in {words([f"`{run}`" for _, run in runs])}
+and from the records in `doc/`. Edit the generator, not this file.
 
 The excitation driver is a self-calibrating sinusoidal current source for one channel of an
 electrical impedance tomography chip on IHP SG13G2. It forces a differential drive voltage across a
 1 kohm sense resistor with a linear current loop, so 250 mV peak at the input gives 500 uA
 peak-to-peak in the electrodes, and at enable it trims its own DC output current to zero against a
-dummy load. The drawn core is the master amplifier with its output stage and sense resistor.
+dummy load. The drawn cells are {words(drawn)}.
 
 ## Ports
 
@@ -318,9 +361,10 @@ with mismatch take {samples} fixed-seed samples at each corner.
 ## Characteristics
 
 Each figure is the worst over the corners (and samples) that its row runs. The view says what was
-simulated. Every analog bench holds the extracted master (Magic's netlist with fingers merged) and
-the other cells as schematics with estimated wire loads, although sign-off labels those rows "on
-the schematic", because it counts a figure as extracted only when every cell is drawn.
+simulated, read from the keys of each row's configuration. An extracted cell is Magic's netlist of
+its layout, with the fingers merged where another cell is judged, and a schematic cell is simulated
+with its estimated wire loads. Sign-off labels a row "on the schematic" while any cell of its bench
+is a schematic.
 
 {chr(10).join(table)}
 

@@ -137,6 +137,11 @@ def magnitude_at(freq, response, at):
     return float(abs(_value_at(freq, np.real(response), at) + 1j * _value_at(freq, np.imag(response), at)))
 
 
+def capacitance_at(freq, admittance, at):
+    """Capacitance of a node from its admittance (current into it per volt) at a frequency."""
+    return float(_value_at(freq, np.imag(admittance), at) / (2 * np.pi * at))
+
+
 # periodic transients
 
 def check_window(time, begin, end):

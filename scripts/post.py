@@ -231,6 +231,11 @@ def dac(folder):
     }
 
 
+def dac_cap(folder):
+    freq, admittance = read_complex(folder, "dac_cap.dat", "yout")
+    return {"cout_ff": 1e15 * measure.capacitance_at(freq, admittance, 500e3)}
+
+
 def comparator(folder):
     data = measure.read_wrdata(os.path.join(folder, "comparator.dat"), ["v-sweep", "v(out)", "v(avdd)"])
     level = 0.5 * float(np.max(data["v(avdd)"]))
@@ -290,7 +295,8 @@ def stress(folder):
 NEWTON = {"ac", "zout", "thd", "loop"}
 
 BENCHES = {"ac": ac, "zout": zout, "thd": thd, "fullswing": fullswing, "loop": loop, "system": system,
-           "powerup": powerup, "stress": stress, "dac": dac, "comparator": comparator}
+           "powerup": powerup, "stress": stress, "dac": dac,
+           "dac_cap": dac_cap, "comparator": comparator}
 
 
 def main(argv):

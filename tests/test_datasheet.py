@@ -77,7 +77,7 @@ def test_datasheet_quotes_the_tables_and_records(tmp_path):
     here = os.getcwd()
     try:
         project = fake_project(tmp_path)
-        assert datasheet.main(["datasheet.py", "driver", "master", "doc/datasheet.md"]) == 0
+        assert datasheet.main(["datasheet.py", "doc/datasheet.md", "driver", "master"]) == 0
         text = (project / "doc" / "datasheet.md").read_text()
     finally:
         os.chdir(here)
@@ -97,7 +97,7 @@ def test_datasheet_fails_without_an_input(tmp_path, missing):
     try:
         project = fake_project(tmp_path)
         os.remove(project / missing)
-        assert datasheet.main(["datasheet.py", "driver", "master", "doc/datasheet.md"]) == 1
+        assert datasheet.main(["datasheet.py", "doc/datasheet.md", "driver", "master"]) == 1
     finally:
         os.chdir(here)
 
@@ -118,10 +118,53 @@ def test_flow_rows_name_the_flow_corners(tmp_path):
     here = os.getcwd()
     try:
         project = fake_project(tmp_path)
-        assert datasheet.main(["datasheet.py", "driver", "master", "doc/datasheet.md"]) == 0
+        assert datasheet.main(["datasheet.py", "doc/datasheet.md", "driver", "master"]) == 0
         text = (project / "doc" / "datasheet.md").read_text()
     finally:
         os.chdir(here)
     setup = [line for line in text.splitlines() if line.startswith("| Worst setup slack")]
     assert len(setup) == 1 and "| the flow's slow and fast corners |" in setup[0]
     assert "| tt |" not in setup[0]
+
+
+def write_config(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return str(path)
+
+
+def test_views_follow_the_configuration_keys(tmp_path):
+    models = write_config(tmp_path / "models.toml", """
+[library]
+cells = ["slave", "master", "bias"]
+schematic = "cells/{cell}.spice"
+[[cell]]
+name = "master"
+extracted = "build/extracted/master_merged.spice"
+[[cell]]
+name = "slave"
+layout = "build/layout/slave.gds"
+""")
+    assert datasheet.view_of(models) == "extracted master and slave, other cells as schematics"
+    analog = write_config(tmp_path / "trim.toml", """
+[library]
+cells = ["trim_dac"]
+layout = "build/layout/trim_dac.gds"
+[spice]
+include = ["build/extracted/slave_merged.spice", "build/extracted/master_merged.spice"]
+""")
+    assert datasheet.view_of(analog) == "extracted master, slave and trim DAC"
+    bare = write_config(tmp_path / "bare.toml", """
+[library]
+cells = ["bias"]
+[spice]
+include = ["cells/slave.spice"]
+""")
+    assert datasheet.view_of(bare) == "schematic"
+
+
+def test_a_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.view_of(str(tmp_path / "none.toml"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.view_of(write_config(tmp_path / "bad.toml", "[library\ncells = 1"))

@@ -96,6 +96,15 @@ def test_magnitude_at():
         measure.magnitude_at(FREQ, response, 10.0)
 
 
+def test_capacitance_of_a_lossy_node():
+    admittance = 1e-4 + 2j * math.pi * FREQ * 120e-15
+    assert measure.capacitance_at(FREQ, admittance, 500e3) == pytest.approx(120e-15, rel=1e-3)
+    assert measure.capacitance_at(FREQ, 2 * admittance, 500e3) == pytest.approx(240e-15, rel=1e-3)
+    assert measure.capacitance_at(FREQ, np.conj(admittance), 500e3) == pytest.approx(-120e-15, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.capacitance_at(FREQ, admittance, 10.0)
+
+
 # periodic transients
 
 def sampled(waveform, count=4, period=10e-6, start=20e-6):

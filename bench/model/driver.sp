@@ -1,5 +1,5 @@
 Model bench: the whole driver on transistors, drive response and output impedance into 1 kohm
-.param rload=1000 cal=0
+.param rload=1000 cal=0 code=32
 .include bench/driver.inc
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}

@@ -1,5 +1,5 @@
 Model bench: output current noise of the driver into 1 kohm, from .noise
-.param rload=1000 cal=0
+.param rload=1000 cal=0 code=32
 .include bench/driver.inc
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
