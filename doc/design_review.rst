@@ -371,17 +371,21 @@ trim DAC, by reading and arithmetic, before the work on them.
      - medium
      - The trim DAC's row is the phase at 500 kHz into 1 kohm at code 63, through the ac deck with
        the code as a parameter.
-     - No fix applies yet. The trim DAC is still a schematic, and its configuration, its row and
-       the ac deck's code parameter come with its drawing. The locked limits are copied into
-       ``signoff/``, and the cell is in the pending list.
+     - ``signoff run signoff/trim_dac.toml`` (SIGNOFF PASS): the ac deck takes the code as
+       ``code`` (32 unless a row sets it), and at code 63 on the extracted trim DAC the phase is
+       2.21 deg at tt, 2.17 at ss_cold, 2.78 at ss_hot and 1.78 at ff_cold, against 4 deg. The
+       capacitance at the DAC's output at code 63 (``signoff sim runs/review.toml dac_cap``) is at
+       most 63.2 fF (ff_cold), against 0.15 pF. Met.
    * - DR18
      - An array that keeps each unit's source-cascode pair as its own stack gives LVS 126 devices
        and 63 middle nodes against the schematic's 12 and 6.
      - medium
      - Each bit's source-cascode junctions are strapped into one PSk net.
-     - No fix applies yet, for the same reason as DR17. The schematic's PS0 to PS5 now carry
-       10 fF each of estimated strap wiring (Design failures, "Mismatch runs of the system bench
-       stopped by the simulator"), which the drawn straps will replace.
+     - ``layout/trim_dac.py`` gives each PSk a track in every row that uses it, joined by one
+       Metal3 column a bit. LVS of ``signoff run signoff/trim_dac.toml`` matches 43 devices and
+       20 ports, and ``scripts/merge_fingers.py`` leaves the schematic's one source and one
+       cascode a bit. The schematic's 10 fF estimates on PS0 to PS5 are gone, and the 36 system
+       runs of ``make profile`` on the extracted cell all finished (Simulation cost). Met.
    * - DR19
      - The level shifter's latch node dipped 0.27 V below VSS at each input edge at ff_cold, driven
        through the input NMOS by the kit buffer's 60 ps edge, and a trim shifter with no pull-down

@@ -48,8 +48,9 @@ run in the last side-by-side pair and 13 to 19 % in two pairs on the earlier cel
 System bench, after
 -------------------
 
-``doc/system_profile.txt`` is the same profile of the system bench after these changes, made by
-``make profile`` (the two commands above, 8 at a time) on this machine, 8 cores. Of the 36 runs,
+The same profile of the system bench after these changes, made by ``make profile`` (the two
+commands above, 8 at a time) on this machine, 8 cores, is ``doc/system_profile.txt`` as commit
+2ec2c1d holds it, with the master the only drawn cell. Of the 36 runs,
 the slowest, tt sample 5, took 65.8 s and 6,006 time points, and the mean was 51.8 s. At tt the run
 took 51.7 s and 5,723 time points: 5.2 s in the supply ramp, 3.0 s in the wake, 31.2 s in the
 calibration cycles and 10.3 s in the drive. ss_cold sample 4 took 55.7 s. Every run is within
@@ -92,6 +93,22 @@ rises on the same 56th edge. The 1 ns is where the bridge used to see the clock:
 point past half DVDD of the 5 ns source edge, about 1 ns after the digital edge, which sits where
 the edge crosses half DVDD. The 0.04 uA in iload_pp_ua is the measurement: the fitted series reads
 500.364 uA on the run before and on the run after, and a line between points 500.32 and 500.31 uA.
+
+System bench with three cells drawn
+------------------------------------
+
+With the slave and the trim DAC drawn, every driver bench simulates three merged extractions, which
+add 459 wiring capacitors and the nodes between them to the deck. ``make profile`` on this machine,
+8 at a time, wrote the present ``doc/system_profile.txt``. Of the 36 runs, the slowest, ss_cold
+sample 1, took 74.1 s and 6,041 time points, and the mean was 60.8 s, against 65.8 s and 51.8 s
+with the master alone drawn. The time points hardly moved (5,753 a run on average against 5,782),
+so the 17 % is the cost of each point in the larger circuit. At tt the run took 52.6 s and 5,613
+time points. Every run is within the 90 s budget.
+
+The figures at tt, nominal devices, with the master alone drawn and with three cells drawn
+(``signoff sim signoff/excitationdriver.toml system --corner tt --samples 0``): cal_cycles 55.5008
+and 55.5008, idc_ua 0.028935 and 0.028843, iload_pp_ua 500.364 and 500.364, idd_ma 1.5848 and
+1.5848.
 
 Small-signal decks
 ------------------
