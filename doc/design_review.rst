@@ -375,7 +375,7 @@ trim DAC, by reading and arithmetic, before the work on them.
        ``code`` (32 unless a row sets it), and at code 63 on the extracted trim DAC the phase is
        2.21 deg at tt, 2.17 at ss_cold, 2.78 at ss_hot and 1.78 at ff_cold, against 4 deg. The
        capacitance at the DAC's output at code 63 (``signoff sim runs/review.toml dac_cap``) is at
-       most 63.2 fF (ff_cold), against 0.15 pF. Met.
+       most 64.1 fF (ff_cold), against 0.15 pF. Met.
    * - DR18
      - An array that keeps each unit's source-cascode pair as its own stack gives LVS 126 devices
        and 63 middle nodes against the schematic's 12 and 6.
@@ -394,10 +394,11 @@ trim DAC, by reading and arithmetic, before the work on them.
      - One level_up cell serves all nine shifters. IN drives only a small inverter, each pull-down
        gate has a slow stage of its own, and a keeper holds the far latch node while the near one
        falls (Design failures, "Level shifter latch node below VSS at each input edge").
-     - ``signoff sim runs/review.toml stress --corner ff_cold`` (``doc/stress_ff_cold.txt``,
-       schematic cells with the extracted master): no shifter node beyond a rail by more than
-       21.0 mV, no node of the driver by more than 48.3 mV, largest \|VGS\| 3.621 V and \|VDS\|
-       3.648 V at 3.6 V. ``signoff sim signoff/excitationdriver.toml powerup --corner
+     - ``signoff sim runs/review.toml stress --corner ff_cold`` (``doc/stress_ff_cold.txt``, with
+       the master, slave and trim DAC extracted and the other cells as schematics): no shifter
+       node beyond a rail by more than 21.0 mV, no node of the driver by more than 47.4 mV,
+       largest \|VGS\| 3.621 V and \|VDS\| 3.647 V at 3.6 V (with the master alone extracted,
+       48.3 mV, 3.621 V and 3.648 V). ``signoff sim signoff/excitationdriver.toml powerup --corner
        tt,ss_cold,ss_hot,ff_cold``, and the same with ``--at refine=10``: peak electrode current
        0.0144 and 0.0141 uA (tt), 0.0110 and 0.0110 (ss_cold), 0.0074 and 0.0074 (ss_hot), 0.0227
        and 0.0226 (ff_cold), against 1 uA, and every shifter within 1.7 mV of its forced level

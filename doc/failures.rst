@@ -520,3 +520,20 @@ each end. Its middle fingers then lay more than 20 um from a well tie, and DRC f
 
 Fix: ``layout/trim_dac.py`` draws XMP5C as two PCells of 16 fingers side by side, each with its own
 ntaps. LVS merges them back into the schematic's one device.
+
+Trim DAC's level-shifted lines coupled into their neighbours
+------------------------------------------------------------
+
+With the trim DAC first drawn, the stress bench at ff_cold (``signoff sim runs/review.toml stress
+--corner ff_cold``, the three drawn cells extracted) found IB_D 181 mV below VSS at 14.51 us and,
+once that was mended, t0b_h 127 mV above AVDD at 54.51 us, with 3.726 V across the gate of a
+level shifter's output PMOS. Before the drawing the worst node of the driver stayed 48.3 mV beyond
+a rail. The gate tracks of a row were placed in alphabetical order, so each bit's line lay beside
+its complement and the next bit's, about 9 fF apart along the row, and IBN beside CALB. IBN floats
+until the bias block sources into it, and a switching line pushed its static neighbour past the
+rail through the coupling before the shifter could hold it. Ordering the tracks so that no two
+neighbours switch on the same clock edge, and IBN between CAL and CALB, left 127 mV.
+
+Fix: ``layout/trim_dac.py`` puts a VSS shield track between every two gate tracks of the sink and
+steering rows. The same stress run then gave 47.4 mV at most (on the master's NC, as before), no
+trim line or DAC node beyond 24.5 mV, and 3.621 V and 3.647 V as the largest \|VGS\| and \|VDS\|.

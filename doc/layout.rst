@@ -321,8 +321,8 @@ Pins
 Trim DAC
 --------
 
-The trim DAC is drawn by ``layout/trim_dac.py``. The cell is 143.9 um wide and 252.9 um high
-(36,394 um2).
+The trim DAC is drawn by ``layout/trim_dac.py``. The cell is 143.9 um wide and 266.9 um high
+(38,409 um2).
 
 Unit array
 ~~~~~~~~~~
@@ -372,6 +372,12 @@ the steering rows OUT and the PCk tracks lie nearest the devices and the PSk tra
 joins the switch and sink drains on a Metal3 column at the right edge, where its pin is, and stays
 out of the left channel.
 
+The trim lines T5 to T0B come in on the left edge and run the length of the steering rows to their
+switches, and CAL, CALB and IBN run along the sink row. A VSS shield track lies between every two
+of these gate tracks. Without the shields, a level-shifted line that switched pushed its static
+neighbour up to 127 mV past its rail, and a CALB edge kicked the floating IBN 181 mV below VSS
+(Design failures, "Trim DAC's level-shifted lines coupled into their neighbours").
+
 Pins
 ~~~~
 
@@ -411,7 +417,7 @@ tt,ss_cold,ss_hot,ff_cold``. Density and antenna rules are not run.
      - 43 devices and 20 ports match
    * - Wiring capacitance (pex)
      - 661 fF
-     - 1459 fF
+     - 1594 fF
    * - Own row
      - slave_stability: phase margin at least 87.4 deg (tt), 90.7 (ss_cold), 87.2 (ss_hot),
        86.6 (ff_cold) in drive, and more in calibration, limit 45 deg
@@ -422,7 +428,7 @@ tt,ss_cold,ss_hot,ff_cold``. Density and antenna rules are not run.
      - ``tests/faults/trim_dac_unit_crossed.patch`` is caught by LVS
 
 The trim DAC's capacitance at its output with code 63, where every PCk net hangs on OUT through its
-switch and so on LOADP, is 44.1 fF at tt, 24.2 fF at ss_cold, 35.1 fF at ss_hot and 63.2 fF at
+switch and so on LOADP, is 44.9 fF at tt, 25.0 fF at ss_cold, 36.0 fF at ss_hot and 64.1 fF at
 ff_cold on the extracted cell, against 30.1 fF at tt for the schematic's devices alone (the same
 bench with ``--schematic``) and a limit of 0.15 pF. The bench holds OUT at VMID, drives it with 1 V
 ac and reads the capacitance from the imaginary part of the current at 500 kHz. Searches of both

@@ -7,7 +7,7 @@ import string
 
 import gdstk
 
-from primitives import COLUMN_W, M1, OUT, RESISTORS, RowCell, rect, snap
+from primitives import COLUMN_W, M1, OUT, RESISTORS, RowCell, fail, rect, snap
 
 # Unit sources, one digit a unit naming its bit, seven rows of nine. Each row is three PCells
 # of four, one and four fingers, and two fingers of one bit always share their drain strip.
@@ -73,6 +73,18 @@ ROWS = [
     ("load", "rppd", [("load", [("A", "XR2", "")])], []),
 ]
 
+# Gate tracks, first nearest the devices, with "|" for a VSS shield track. A level-shifted line
+# that switched beside a static one pushed it 0.13 V past its rail at ff_cold, and a CALB edge
+# along the sink row kicked IBN, which floats until the bias block sources into it, 0.18 V
+# below VSS, so every switching line is shielded from its neighbours.
+GATE_ORDER = {
+    "sinks": ["CAL", "|", "IBN", "|", "CALB"],
+    "steering": ["PCAS", "|", "T0", "|", "T2", "|", "T4", "|", "T1B", "|", "T3B", "|", "T1", "|", "T3", "|",
+                 "T0B", "|", "T2B", "|", "T4B"],
+    "steering5": ["PCAS", "|", "T5", "|", "T5B"],
+}
+SHIELD = "|"
+
 PINS_LEFT = ["T5", "T4", "T3", "T2", "T1", "T0", "T5B", "T4B", "T3B", "T2B", "T1B", "T0B",
              "CAL", "CALB", "IBN", "PD", "PDB"]
 
@@ -100,6 +112,14 @@ class TrimDac(RowCell):
 
     def place_row(self, row):
         super().place_row(row)
+
+        # gate tracks in the order of GATE_ORDER, each shield a net of its own until drawn
+        if row["name"] in GATE_ORDER:
+            order = GATE_ORDER[row["name"]]
+            if set(order) - {SHIELD} != set(row["gate_nets"]):
+                fail(f"GATE_ORDER of row {row['name']} does not hold its gate nets {row['gate_nets']}")
+            row["gate_nets"] = [f"{SHIELD}{row['name']}{index}" if net == SHIELD else net
+                                for index, net in enumerate(order)]
 
         # OUT and PCk nearest the cascodes, then the supplies, then PSk
         if row["name"].startswith("steering"):
@@ -130,6 +150,17 @@ class TrimDac(RowCell):
         x, y = snap((a + c) / 2 - JOG), snap((b + d) / 2)
         rect(self.top, M1, x - 0.15, y - 0.15, c, y + 0.15)
         self.stubs.append((x, y, nets[0], "side", row))
+
+    def draw_rows(self):
+        # each shield becomes a VSS track over the row, which VSS's left column lands on
+        super().draw_rows()
+        for row in self.rows:
+            for net, y in row["gate_y"].items():
+                if net.startswith(SHIELD):
+                    del self.tracks[net]
+                    self.add_track("VSS", y, self.width_of(net))
+                    self.reach("VSS", y, self.left_edge)
+                    self.reach("VSS", y, row["span"][1])
 
     def draw_output(self):
         # OUT joins on the right, where its pin is, so the switch and sink drains stay short
