@@ -410,8 +410,13 @@ trim DAC, by reading and arithmetic, before the work on them.
      - medium
      - The layout fault's patch is made again in the change that moves the primitives, and a
        circuit fault in a drawn cell patches its layout script and schematic together.
-     - No fix applies yet. The master's script has not moved, and every fault patch applies to
-       this commit (``git apply --check``). The slave and trim DAC are still schematics.
+     - The primitives moved into ``layout/primitives.py`` with the master's GDS unchanged polygon
+       for polygon, and ``tests/faults/split_pair_track.patch`` was made again from the moved
+       script. No circuit fault patches the slave or the trim DAC, and the trim DAC's own layout
+       fault patches its script. In the clean-clone CI run every fault failed its item: the
+       Miller capacitor and bias mirror faults their phase and THD rows at all four corners, the
+       logic fault its bench at its one corner, and the master's and trim DAC's layout faults
+       LVS. Met.
 
 Review of the landed work
 -------------------------

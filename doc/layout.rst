@@ -105,8 +105,9 @@ between a sense pin and Rs.
 Sign-off
 ~~~~~~~~
 
-``signoff run signoff/master.toml`` gave SIGNOFF PASS with these results. Every figure in it is
-from the extracted master.
+``signoff run signoff/master.toml`` gave SIGNOFF PASS with these results in the clean-clone CI run
+that this document's last figures come from. The master is Magic's netlist as written there, and
+the slave and the trim DAC are their merged extractions.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +122,8 @@ from the extracted master.
    * - Extraction
      - 2285 fF of wiring capacitance (capacitance only)
    * - master_phase
-     - 2.20 deg at tt, 2.17 deg at ss_cold, 2.78 deg at ss_hot, 1.77 deg at ff_cold, on the
-       extracted master into 1 kohm
+     - 2.21 deg at tt, 2.17 deg at ss_cold, 2.78 deg at ss_hot, 1.78 deg at ff_cold, into
+       1 kohm
    * - Layout fault
      - ``tests/faults/split_pair_track.patch`` is caught by LVS
 
@@ -398,8 +399,8 @@ Sign-off of the slave and the trim DAC
 --------------------------------------
 
 These figures come from ``signoff run signoff/slave.toml`` and ``signoff run
-signoff/trim_dac.toml`` on the layouts described above, each of which ended SIGNOFF PASS, and
-from the trim DAC's capacitance bench ``signoff sim runs/review.toml dac_cap --corner
+signoff/trim_dac.toml`` on the layouts described above, in the clean-clone CI run, each of which
+ended SIGNOFF PASS, and from the trim DAC's capacitance bench ``signoff sim runs/review.toml dac_cap --corner
 tt,ss_cold,ss_hot,ff_cold``. Density and antenna rules are not run.
 
 .. list-table::
@@ -419,7 +420,7 @@ tt,ss_cold,ss_hot,ff_cold``. Density and antenna rules are not run.
      - 661 fF
      - 1594 fF
    * - Own row
-     - slave_stability: phase margin at least 87.4 deg (tt), 90.7 (ss_cold), 87.2 (ss_hot),
+     - slave_stability: phase margin 87.4 deg (tt), 90.7 (ss_cold), 87.2 (ss_hot) and
        86.6 (ff_cold) in drive, and more in calibration, limit 45 deg
      - trim_dac_phase at code 63: 2.21 deg (tt), 2.17 (ss_cold), 2.78 (ss_hot), 1.78 (ff_cold),
        limit 4 deg

@@ -98,12 +98,14 @@ System bench with three cells drawn
 ------------------------------------
 
 With the slave and the trim DAC drawn, every driver bench simulates three merged extractions, which
-add 459 wiring capacitors and the nodes between them to the deck. ``make profile`` on this machine,
+add 453 wiring capacitors and the nodes between them to the deck. ``make profile`` on this machine,
 8 at a time, wrote the present ``doc/system_profile.txt``. Of the 36 runs, the slowest, ss_cold
-sample 1, took 74.1 s and 6,041 time points, and the mean was 60.8 s, against 65.8 s and 51.8 s
-with the master alone drawn. The time points hardly moved (5,753 a run on average against 5,782),
-so the 17 % is the cost of each point in the larger circuit. At tt the run took 52.6 s and 5,613
-time points. Every run is within the 90 s budget.
+sample 5, took 78.7 s and 6,339 time points, and the mean was 61.5 s, against 65.8 s and 51.8 s
+with the master alone drawn. The time points hardly moved (5,761 a run on average against 5,782),
+so the 19 % is the cost of each point in the larger circuit. At tt the run took 53.4 s and 5,633
+time points. Every run is within the 90 s budget. A profile of the trim DAC before its shield
+tracks (Design failures, "Trim DAC's level-shifted lines coupled into their neighbours") gave
+74.1 s at most and 60.8 s on average.
 
 The figures at tt, nominal devices, with the master alone drawn and with three cells drawn
 (``signoff sim signoff/excitationdriver.toml system --corner tt --samples 0``): cal_cycles 55.5008
@@ -149,12 +151,17 @@ start the whole driver from 0 V").
 Whole CI
 --------
 
-``.ci/run`` on a clean clone of the commit that adds this document's profile, with an empty HOME,
-under ``/usr/bin/time -v`` on this 8-core machine: 7 minutes 6 s of wall time and 2,509 s of CPU
-(2,467 s user and 42 s system), with both configurations ending SIGNOFF PASS. The driver's spec
-check took 337 s of it and its three faults 34 s. The budget is 30 minutes and 6,000 s.
+``.ci/run`` on a clean clone with the three drawn cells, an empty HOME, under ``/usr/bin/time -v``
+on this 8-core machine: 8 minutes 50 s of wall time and 3,199 s of CPU (3,142 s user and 57 s
+system), with the driver's, the master's, the slave's and the trim DAC's configurations each
+ending SIGNOFF PASS. The driver's spec check took 410 s of it and its three faults 32 s. The
+slave's and the trim DAC's configurations took 18 s and 19 s, DRC, LVS, extraction, their rows and
+the trim DAC's fault together. The budget is 30 minutes and 6,000 s.
 
-On 2 cores the run would take about 22 minutes. It kept 5.9 cores busy on average, so of its 426 s
-about 300 s ran with all eight cores busy and about 130 s on one, and on two cores the first part
-becomes about 1,190 s. This assumes a core of the same speed; a machine twice as slow stays within
+With the master alone drawn the same run took 7 minutes 6 s and 2,509 s. Most of the 690 s more is
+the driver's own benches, whose circuit is larger, as in the system runs above.
+
+On 2 cores the run would take about 28 minutes. It kept 6.0 cores busy on average, so of its 530 s
+about 380 s ran with all eight cores busy and about 150 s on one, and on two cores the first part
+becomes about 1,520 s. This assumes a core of the same speed; a machine twice as slow stays within
 the 120 minutes.

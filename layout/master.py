@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 # Master core: the kit's PCells placed in rows and joined with straight metal
 
-import os
-
 import gdstk
 
-from primitives import (COLUMN_PITCH, COLUMN_W, M1, M2, OUT, RAIL_W, V1, RowCell, rect, resistor_request,
+from primitives import (COLUMN_PITCH, COLUMN_W, M1, M2, RAIL_W, V1, RowCell, rect, resistor_request,
                         shapes, snap, vias)
 
 # Rows from the VSS rail up. A group of blocks is centred on a line of LINES, and a
@@ -103,23 +101,15 @@ class Master(RowCell):
         self.join_right("SENSE_LO", lambda t: True)
 
     def build(self):
-        self.place()
-        self.draw_rows()
-        self.draw_stubs()
-        self.draw_substrate()
+        self.lay_rows()
         self.bank_x = self.plan_right_columns()
         self.join_right("OUTP", lambda t: True)
         for net in ("G", "VCO", "NCO", "VCP"):
             self.join_right(net, lambda t, net=net: t is min(self.tracks[net]))
         self.draw_sense_resistor()
         self.cell_width = snap(self.draw_capacitors(self.bank_x))
-        self.draw_left_pins()
-        self.draw_columns()
-        self.draw_tracks()
-        self.draw_rails()
-        self.write()
+        self.finish()
 
 
 if __name__ == "__main__":
-    os.makedirs(OUT, exist_ok=True)
     Master().build()

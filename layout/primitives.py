@@ -572,6 +572,7 @@ class RowCell:
 
     def place(self):
         # rows, then the left channel's width from their tracks, then everything shifted right of it
+        os.makedirs(OUT, exist_ok=True)
         self.pcells = make_pcells(self.request_pcells(), f"{self.NAME}_d")
         self.left_edge = 0.0
         self.landings = {}
@@ -601,6 +602,19 @@ class RowCell:
             self.ring_tap = key("ptap1", {"w": "1u", "l": fmt(math.floor(self.strips[ring + 1] - self.strips[ring] - 2.0))})
             taps.append(self.ring_tap)
         self.pcells.update(make_pcells(taps, f"{self.NAME}_t"))
+
+    def lay_rows(self):
+        self.place()
+        self.draw_rows()
+        self.draw_stubs()
+        self.draw_substrate()
+
+    def finish(self):
+        self.draw_left_pins()
+        self.draw_columns()
+        self.draw_tracks()
+        self.draw_rails()
+        self.write()
 
     def write(self):
         library = gdstk.Library(self.NAME)

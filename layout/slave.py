@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # Slave: the kit's PCells placed in rows and joined with straight metal
 
-import os
-
-from primitives import COLUMN_PITCH, COLUMN_W, M2, OUT, RowCell, rect, snap
+from primitives import COLUMN_PITCH, COLUMN_W, M2, RowCell, rect, snap
 
 # Rows from the VSS rail up. A block is one PCell whose pattern names each finger's device
 # by letter, and each group of blocks is centred on a line of LINES. The devices listed last
@@ -69,10 +67,7 @@ class Slave(RowCell):
         self.label("LOADN", self.cell_width - 1.0, y)
 
     def build(self):
-        self.place()
-        self.draw_rows()
-        self.draw_stubs()
-        self.draw_substrate()
+        self.lay_rows()
         self.bank_x = self.plan_right_columns()
         self.join_right("LOADN", lambda t: True)
         self.join_right("CZ", lambda t: True)
@@ -80,13 +75,8 @@ class Slave(RowCell):
             self.join_right(net, lambda t, net=net: t is min(self.tracks[net]))
         self.cell_width = snap(self.draw_capacitors(self.bank_x))
         self.draw_output_pin()
-        self.draw_left_pins()
-        self.draw_columns()
-        self.draw_tracks()
-        self.draw_rails()
-        self.write()
+        self.finish()
 
 
 if __name__ == "__main__":
-    os.makedirs(OUT, exist_ok=True)
     Slave().build()

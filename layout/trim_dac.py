@@ -2,12 +2,11 @@
 # Trim DAC: the unit source array, its cascodes and switches, and the NMOS reference with its sinks
 
 import math
-import os
 import string
 
 import gdstk
 
-from primitives import COLUMN_W, M1, OUT, RESISTORS, RowCell, fail, rect, snap
+from primitives import COLUMN_W, M1, RESISTORS, RowCell, fail, rect, snap
 
 # Unit sources, one digit a unit naming its bit, seven rows of nine. Each row is three PCells
 # of four, one and four fingers, and two fingers of one bit always share their drain strip.
@@ -173,18 +172,10 @@ class TrimDac(RowCell):
         self.label("OUT", self.cell_width - 0.3, track[0])
 
     def build(self):
-        self.place()
-        self.draw_rows()
-        self.draw_stubs()
-        self.draw_substrate()
+        self.lay_rows()
         self.draw_output()
-        self.draw_left_pins()
-        self.draw_columns()
-        self.draw_tracks()
-        self.draw_rails()
-        self.write()
+        self.finish()
 
 
 if __name__ == "__main__":
-    os.makedirs(OUT, exist_ok=True)
     TrimDac().build()

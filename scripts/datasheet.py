@@ -88,9 +88,12 @@ def load_config(path):
         raise DatasheetError(f"cannot read {path}: {error}") from error
 
 
-def words(names):
-    names = [name.replace("_", " ").replace("trim dac", "trim DAC") for name in names]
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+def words(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def cell_words(names):
+    return words([name.replace("_", " ").replace("trim dac", "trim DAC") for name in names])
 
 
 def view_of(config):
@@ -116,7 +119,7 @@ def view_of(config):
     if not extracted:
         return "schematic"
     ordered = [name for name in CELL_ORDER if name in extracted] + [n for n in extracted if n not in CELL_ORDER]
-    text = f"extracted {words(ordered)}"
+    text = f"extracted {cell_words(ordered)}"
     return text + (", other cells as schematics" if schematics else "")
 
 
@@ -334,7 +337,7 @@ The excitation driver is a self-calibrating sinusoidal current source for one ch
 electrical impedance tomography chip on IHP SG13G2. It forces a differential drive voltage across a
 1 kohm sense resistor with a linear current loop, so 250 mV peak at the input gives 500 uA
 peak-to-peak in the electrodes, and at enable it trims its own DC output current to zero against a
-dummy load. The drawn cells are {words(drawn)}.
+dummy load. The drawn cells are {cell_words(["the " + name for name in drawn])}.
 
 ## Ports
 

@@ -34,40 +34,44 @@ search against a 20 kohm dummy read by an open-loop comparator.
 
 ## Results
 
-The master is drawn (`layout/master.py`, see `doc/layout.rst`), and every figure below comes from
-the extracted master: Magic's netlist of its layout with the fingers of each device merged, and the
-other cells as schematics with estimated wire loads. Each figure is the worst over the four locked
-corners (tt; ss at -40 C and 105 C with 3.0 V; ff at -40 C with 3.6 V) from one run of `make test`
-on a clean clone of the commit before the datasheet's (both configurations ended SIGNOFF PASS), that is `signoff run signoff/excitationdriver.toml` and, for the master's own
-row, `signoff run signoff/master.toml`. Rows with mismatch take 8 fixed-seed samples at each
-corner. Note that sign-off prints these rows as "met on the schematic" and writes
+The master, the slave and the trim DAC are drawn (`layout/`, see `doc/layout.rst`), and every figure
+below comes from their extractions: Magic's netlist of each layout with the fingers of each device
+merged, and the other six cells as schematics with estimated wire loads. Each figure is the worst
+over the four locked corners (tt; ss at -40 C and 105 C with 3.0 V; ff at -40 C with 3.6 V) from one
+run of `make test` on a clean clone of the commit before the datasheet's (every configuration ended
+SIGNOFF PASS), that is `signoff run signoff/excitationdriver.toml` and, for each drawn cell's own
+row, `signoff run signoff/CELL.toml`, in which that cell is Magic's netlist as written and the other
+two drawn cells their merged extractions. Rows with mismatch take 8 fixed-seed samples at each
+corner. Note that sign-off prints the driver's rows as "met on the schematic" and writes
 `netlist=schematic` in `spec/values.csv`, because it counts a figure as extracted only when every
-cell of the bench is drawn. The deck it simulates holds the extracted master all the same.
+cell of the bench is drawn. The decks it simulates hold the three extracted cells all the same.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.32 uA | ff_cold, sample 5 | system |
+| DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.39 uA | ss_cold, sample 4 | system |
 | Calibration cycles, enable to done | at most 80 | 55.5 | every corner | system |
 | Load current peak-to-peak, typical | 490 to 510 uA | 500.4 uA | tt | system |
 | Load current peak-to-peak | 440 to 570 uA | 449.3 uA and 559.3 uA | ss_hot and ff_cold | system |
 | AVDD supply current, typical | at most 2.2 mA | 1.58 mA | tt | system |
-| Flatness, 10 kHz to 500 kHz, 100 ohm and 1 kohm | at most 1 % | 0.046 % | ss_hot, 100 ohm | ac |
+| Flatness, 10 kHz to 500 kHz, 100 ohm and 1 kohm | at most 1 % | 0.045 % | ss_hot, 100 ohm | ac |
 | Phase delay at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot | ac |
-| Phase delay at 500 kHz, drawn master's own row | at most 4 deg | 2.78 deg | ss_hot | master (Magic's netlist as written) |
-| Output impedance at 10 kHz | at least 1 Mohm | 22.6 Mohm | ff_cold | zout |
+| Phase delay at 500 kHz, drawn master's own row | at most 4 deg | 2.78 deg | ss_hot | master |
+| Phase delay at 500 kHz, trim code 63, drawn trim DAC's own row | at most 4 deg | 2.78 deg | ss_hot | trim_dac |
+| Output impedance at 10 kHz | at least 1 Mohm | 22.4 Mohm | ff_cold | zout |
 | THD at 100 kHz, 500 uA peak-to-peak, 1 kohm | at most -46 dB | -56.8 dB | ss_hot | thd |
 | Output-stage headroom, 100 ohm and 1 kohm (own row) | at least 50 mV | 118.6 mV | ff_cold, 1 kohm | thd |
-| Catch device below threshold, 100 ohm and 1 kohm (own row) | at least 100 mV | 390 mV | ss_cold, 1 kohm | thd |
+| Catch device below threshold, 100 ohm and 1 kohm (own row) | at least 100 mV | 389 mV | ss_cold, 1 kohm | thd |
 | Master phase margin, drive and calibration | at least 45 deg | 75.6 deg | ff_cold, drive, 1 kohm | loop |
-| Slave phase margin, drive and calibration | at least 45 deg | 81.5 deg | ff_cold, drive, 1 kohm | loop |
-| Peak electrode current at power-up | at most 1 uA | 0.022 uA | ff_cold | powerup |
-| Model against transistors, 500 kHz to 10 kHz amplitude ratio | at most 1 % | 0.026 % | ss_cold | model |
-| Model against transistors, phase at 500 kHz (own row) | at most 0.3 deg | 0.0037 deg | ff_cold | model |
+| Slave phase margin, drive and calibration | at least 45 deg | 86.5 deg | ff_cold, drive, 1 kohm | loop |
+| Slave phase margin, drawn slave's own row | at least 45 deg | 86.6 deg | ff_cold, drive | slave |
+| Peak electrode current at power-up | at most 1 uA | 0.016 uA | ff_cold | powerup |
+| Model against transistors, 500 kHz to 10 kHz amplitude ratio | at most 1 % | 0.027 % | ss_cold | model |
+| Model against transistors, phase at 500 kHz (own row) | at most 0.3 deg | 0.0035 deg | ff_cold | model |
 | Failed checks of the logic testbench, and unknown outputs after reset | 0 and 0 | 0 and 0 | RTL | logic |
 | Routing violations, worst setup and hold slack of the logic | 0, at least 0 ns, at least 0 ns | 0, 799.06 ns, 0.12 ns | slow and fast | flow |
-| Output impedance at 500 kHz (stretch) | at least 200 kohm | 458 kohm | ff_cold | zout |
-| Load common mode at 100 kHz (stretch) | at most 10 mV | 9.15 mV | ss_cold | thd |
-| DC load current before calibration (printed), largest of the 32 samples | none | 7.11 uA | ff_cold, sample 5 | system |
+| Output impedance at 500 kHz (stretch) | at least 200 kohm | 453 kohm | ff_cold | zout |
+| Load common mode at 100 kHz (stretch) | at most 10 mV | 9.91 mV | ss_cold | thd |
+| DC load current before calibration (printed), largest of the 32 samples | none | 7.17 uA | ff_cold, sample 5 | system |
 
 The calibration logic routes through the stock OpenROAD flow with 0 violations, 799.06 ns of setup
 slack and 0.12 ns of hold slack, the worst over its slow and fast corners with a 5 % derate
@@ -76,13 +80,13 @@ logic, see `doc/flow.rst`).
 
 The model (`doc/model.rst`) is built at each corner from block benches of the master and the load
 node, and its bench runs the whole driver's ac deck beside it. Note what its 1 % row can show. The
-500 kHz to 10 kHz amplitude ratio is itself within 0.04 % of 1 (0.99966 to 0.99996 from the
+500 kHz to 10 kHz amplitude ratio is itself within 0.04 % of 1 (0.99967 to 0.99997 from the
 transistors, 0.99943 to 0.99983 from the model), so a model with infinite loop gain would also
 agree within 1 %, and the row model_agreement cannot fail on its own. The loop's dynamics show in
-the phase at 500 kHz: 1.778 to 2.779 deg from the model against 1.775 to 2.781 deg from the
+the phase at 500 kHz: 1.780 to 2.781 deg from the model against 1.776 to 2.783 deg from the
 transistors, which the own row model_phase holds to 0.3 deg. The model's output impedance at
-10 kHz is within -2.8 % to +4.9 % of the transistors'. These figures are from the model bench of
-the same CI run, extracted master.
+10 kHz is within -2.7 % to +4.9 % of the transistors'. These figures are from the model bench of
+the same CI run, with the three drawn cells extracted.
 
 The trim codes of the 32 mismatch samples span 21 to 40, inside the 0 to 63 range. The longer
 records of `make mc` (64 samples at tt and at ss_cold, `doc/mc.txt`) give trim codes 20 to 55 and
@@ -90,10 +94,10 @@ at most 0.44 uA in drive, and `make cal` puts the calibration yield at 99.98 % (
 (ss_cold) over 10,000 draws each (`doc/cal_yield.txt`). The datasheet is `doc/datasheet.md`.
 
 The whole CI run (`.ci/run`) on a clean clone with an empty HOME, under `/usr/bin/time -v`, took
-7 minutes 6 s of wall time and 2,509 s of CPU (2,467 s user, 42 s system) on one 8-core machine,
-against 30 minutes and 6,000 s. On 2 cores the same work would take about 22 minutes: the run kept
-on average 5.9 cores busy, so about 300 s of its wall time ran 8 at a time and about 130 s on one
-core. The system bench's 36 runs took at most 65.8 s of one core each, 8 at a time, against 90 s
+8 minutes 50 s of wall time and 3,199 s of CPU (3,142 s user, 57 s system) on one 8-core machine,
+against 30 minutes and 6,000 s. On 2 cores the same work would take about 28 minutes: the run kept
+on average 6.0 cores busy, so about 380 s of its wall time ran 8 at a time and about 150 s on one
+core. The system bench's 36 runs took at most 78.7 s of one core each, 8 at a time, against 90 s
 (`make profile`, `doc/system_profile.txt`); the costs and what changed are in
 `doc/simulation_cost.rst`.
 The same benches at the crossings the ranges allow (fast and hot at 3.0 V, and the passives
@@ -160,8 +164,9 @@ make typ     # the system bench at typical, printing its figures
 make test    # builds everything, runs the project's own tests, then signoff run on each configuration
 ```
 
-`make layout` draws the master and runs its sign-off (`signoff/master.toml`), and `make layout-png`
-redraws its picture in `doc/`. `make logic` runs the logic's testbench and reset test in Icarus
+`make layout` draws the master, the slave and the trim DAC and runs the sign-off of each
+(`signoff/master.toml`, `signoff/slave.toml`, `signoff/trim_dac.toml`), and `make layout-png`
+redraws their pictures in `doc/`. `make logic` runs the logic's testbench and reset test in Icarus
 (`doc/logic.rst`). `make flow` takes the calibration logic through the stock OpenROAD flow and
 prints its routing violations and worst slack (`doc/flow.rst`), and `make flow-png` redraws the
 routed logic in `doc/`. `make gmid` regenerates the gm/ID, intrinsic gain and fT tables in

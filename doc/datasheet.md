@@ -1,13 +1,13 @@
 # Excitation driver datasheet
 
-Written by `scripts/datasheet.py` (`make datasheet`) from the sign-off runs in `build/signoff/excitationdriver` and
-`build/signoff/master` and from the records in `doc/`. Edit the generator, not this file.
+Written by `scripts/datasheet.py` (`make datasheet`) from the sign-off runs in `build/signoff/excitationdriver`, `build/signoff/master`, `build/signoff/slave` and `build/signoff/trim_dac`
+and from the records in `doc/`. Edit the generator, not this file.
 
 The excitation driver is a self-calibrating sinusoidal current source for one channel of an
 electrical impedance tomography chip on IHP SG13G2. It forces a differential drive voltage across a
 1 kohm sense resistor with a linear current loop, so 250 mV peak at the input gives 500 uA
 peak-to-peak in the electrodes, and at enable it trims its own DC output current to zero against a
-dummy load. The drawn core is the master amplifier with its output stage and sense resistor.
+dummy load. The drawn cells are the master, the slave and the trim DAC.
 
 ## Ports
 
@@ -43,37 +43,40 @@ with mismatch take 8 fixed-seed samples at each corner.
 ## Characteristics
 
 Each figure is the worst over the corners (and samples) that its row runs. The view says what was
-simulated. Every analog bench holds the extracted master (Magic's netlist with fingers merged) and
-the other cells as schematics with estimated wire loads, although sign-off labels those rows "on
-the schematic", because it counts a figure as extracted only when every cell is drawn.
+simulated, read from the keys of each row's configuration. An extracted cell is Magic's netlist of
+its layout, with the fingers merged where another cell is judged, and a schematic cell is simulated
+with its estimated wire loads. Sign-off labels a row "on the schematic" while any cell of its bench
+is a schematic.
 
 | Parameter | Limit | Worst | Where | View | Bench | State |
 |---|---|---|---|---|---|---|
-| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.319 uA | ff_cold sample 5 | extracted master | system | met |
-| Clock cycles from enable to calibration done, sine at zero | at most 80 cycles | 55.5 cycles | tt | extracted master | system | met |
-| Load-current amplitude deviation from its 10 kHz value, 10 kHz to 500 kHz | at most 1 % | 0.0455 % | ss_hot rload=100 | extracted master | ac | met |
-| Phase delay from input to load current at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot rload=1000 | extracted master | ac | met |
-| Output impedance at 10 kHz | at least 1 Mohm | 22.6 Mohm | ff_cold | extracted master | zout | met |
-| THD of the load current at 100 kHz, 500 uA peak-to-peak, into 1 kohm | at most -46 dB | -56.8 dB | ss_hot | extracted master | thd | met |
-| AVDD supply current while driving, typical | at most 2.2 mA | 1.58 mA | tt | extracted master | system | met |
-| Load current peak-to-peak after calibration, 100 kHz into 1 kohm, typical | at least 490, at most 510 uA | 500 uA | tt | extracted master | system | met |
-| Load current peak-to-peak after calibration, 100 kHz into 1 kohm (Rs spread and drift) | at least 440, at most 570 uA | 449 uA | ss_hot | extracted master | system | met |
-| Phase margin of the master current loop | at least 45 deg | 75.6 deg | ff_cold cal=0 rload=1000 | extracted master | loop | met |
-| Phase margin of the slave common-mode loop | at least 45 deg | 81.5 deg | ff_cold cal=0 rload=1000 | extracted master | loop | met |
-| Model against transistors, 500 kHz to 10 kHz load-current amplitude ratio | at most 1 % | 0.0262 % | ss_cold | model beside the extracted master | model | met |
+| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.386 uA | ss_cold sample 4 | extracted master, slave and trim DAC, other cells as schematics | system | met |
+| Clock cycles from enable to calibration done, sine at zero | at most 80 cycles | 55.5 cycles | tt | extracted master, slave and trim DAC, other cells as schematics | system | met |
+| Load-current amplitude deviation from its 10 kHz value, 10 kHz to 500 kHz | at most 1 % | 0.0448 % | ss_hot rload=100 | extracted master, slave and trim DAC, other cells as schematics | ac | met |
+| Phase delay from input to load current at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot rload=1000 | extracted master, slave and trim DAC, other cells as schematics | ac | met |
+| Output impedance at 10 kHz | at least 1 Mohm | 22.4 Mohm | ff_cold | extracted master, slave and trim DAC, other cells as schematics | zout | met |
+| THD of the load current at 100 kHz, 500 uA peak-to-peak, into 1 kohm | at most -46 dB | -56.8 dB | ss_hot | extracted master, slave and trim DAC, other cells as schematics | thd | met |
+| AVDD supply current while driving, typical | at most 2.2 mA | 1.58 mA | tt | extracted master, slave and trim DAC, other cells as schematics | system | met |
+| Load current peak-to-peak after calibration, 100 kHz into 1 kohm, typical | at least 490, at most 510 uA | 500 uA | tt | extracted master, slave and trim DAC, other cells as schematics | system | met |
+| Load current peak-to-peak after calibration, 100 kHz into 1 kohm (Rs spread and drift) | at least 440, at most 570 uA | 449 uA | ss_hot | extracted master, slave and trim DAC, other cells as schematics | system | met |
+| Phase margin of the master current loop | at least 45 deg | 75.6 deg | ff_cold cal=0 rload=1000 | extracted master, slave and trim DAC, other cells as schematics | loop | met |
+| Phase margin of the slave common-mode loop | at least 45 deg | 86.5 deg | ff_cold cal=0 rload=1000 | extracted master, slave and trim DAC, other cells as schematics | loop | met |
+| Model against transistors, 500 kHz to 10 kHz load-current amplitude ratio | at most 1 % | 0.0273 % | ss_cold | model beside the extracted master, slave and trim DAC, other cells as schematics | model | met |
 | Failed checks of the self-checking logic bench | at most 0 checks | 0 checks | RTL, no corner | RTL | logic | met |
 | Output bits unknown after reset | at most 0 bits | 0 bits | RTL, no corner | RTL | logic | met |
 | Routing violations of the calibration logic | at most 0 violations | 0 violations | the flow's slow and fast corners | routed logic | flow | met |
 | Worst setup slack of the calibration logic, slow and fast corners | at least 0 ns | 799 ns | the flow's slow and fast corners | routed logic | flow | met |
 | Worst hold slack of the calibration logic, slow and fast corners | at least 0 ns | 0.120 ns | the flow's slow and fast corners | routed logic | flow | met |
-| Output impedance at 500 kHz | at least 200 kohm | 458 kohm | ff_cold | extracted master | zout | met (stretch) |
-| Load common mode, peak, at 100 kHz | at most 10 mV | 9.15 mV | ss_cold | extracted master | thd | met (stretch) |
-| DC load current before calibration, magnitude, with mismatch | none | 7.11 uA | largest | extracted master | system | printed (stretch) |
-| Peak electrode current from AVDD up with DVDD absent until DVDD is up with enable high, logic waking in its worst state | at most 1 uA | 0.0227 uA | ff_cold | extracted master | powerup | met |
-| Smallest vds above vdsat of the output stage and mirror loads, 500 uA peak-to-peak at 100 kHz | at least 50 mV | 119 mV | ff_cold rload=1000 | extracted master | thd | met |
-| Smallest margin of the catch device's gate below its threshold, 500 uA peak-to-peak at 100 kHz | at least 100 mV | 390 mV | ss_cold rload=1000 | extracted master | thd | met |
-| Model against transistors, phase at 500 kHz into 1 kohm | at most 0.3 deg | 0.00370 deg | ff_cold | model beside the extracted master | model | met |
-| Phase delay from drive input to load current at 500 kHz into 1 kohm, with the drawn master extracted | at most 4 deg | 2.78 deg | ss_hot rload=1000 | extracted master | master | met |
+| Output impedance at 500 kHz | at least 200 kohm | 453 kohm | ff_cold | extracted master, slave and trim DAC, other cells as schematics | zout | met (stretch) |
+| Load common mode, peak, at 100 kHz | at most 10 mV | 9.91 mV | ss_cold | extracted master, slave and trim DAC, other cells as schematics | thd | met (stretch) |
+| DC load current before calibration, magnitude, with mismatch | none | 7.17 uA | largest | extracted master, slave and trim DAC, other cells as schematics | system | printed (stretch) |
+| Peak electrode current from AVDD up with DVDD absent until DVDD is up with enable high, logic waking in its worst state | at most 1 uA | 0.0159 uA | ff_cold | extracted master, slave and trim DAC, other cells as schematics | powerup | met |
+| Smallest vds above vdsat of the output stage and mirror loads, 500 uA peak-to-peak at 100 kHz | at least 50 mV | 119 mV | ff_cold rload=1000 | extracted master, slave and trim DAC, other cells as schematics | thd | met |
+| Smallest margin of the catch device's gate below its threshold, 500 uA peak-to-peak at 100 kHz | at least 100 mV | 389 mV | ss_cold rload=1000 | extracted master, slave and trim DAC, other cells as schematics | thd | met |
+| Model against transistors, phase at 500 kHz into 1 kohm | at most 0.3 deg | 0.00349 deg | ff_cold | model beside the extracted master, slave and trim DAC, other cells as schematics | model | met |
+| Phase delay from drive input to load current at 500 kHz into 1 kohm, with the drawn master extracted | at most 4 deg | 2.78 deg | ss_hot rload=1000 | extracted master, slave and trim DAC, other cells as schematics | master | met |
+| Phase margin of the slave common-mode loop into 1 kohm, drive and calibration modes, with the drawn slave extracted | at least 45 deg | 86.6 deg | ff_cold cal=0 | extracted master, slave and trim DAC, other cells as schematics | slave | met |
+| Phase delay from drive input to load current at 500 kHz into 1 kohm, trim code 63, with the drawn trim DAC extracted | at most 4 deg | 2.78 deg | ss_hot code=63 rload=1000 | extracted master, slave and trim DAC, other cells as schematics | trim_dac | met |
 
 ## DC current before and after trim
 
@@ -118,7 +121,7 @@ no periodic noise analysis. "Of it Rs" is the part that comes from the master's 
 ## Reliability
 
 From the stress bench at ff_cold (3.6 V) recorded in `doc/stress_ff_cold.txt`, no node of the
-driver leaves AVDD or VSS by more than 48.3 mV, the largest |VGS| is 3.62 V,
+driver leaves AVDD or VSS by more than 47.4 mV, the largest |VGS| is 3.62 V,
 on xdut.xcore.xldrv.xm18, and the largest |VDS| 3.65 V, on xdut.xcore.xmast.x24. Gates that swing rail
 to rail see the full AVDD, above the 3.3 V VGS maximum of the process specification. It should be
 read as a reliability limit of the IP at the top of its supply range.
@@ -148,3 +151,11 @@ DC load current before and after trim over the mismatch draws.
 ![The drawn master](master_layout.png)
 
 The drawn master.
+
+![The drawn slave](slave_layout.png)
+
+The drawn slave.
+
+![The drawn trim DAC](trim_dac_layout.png)
+
+The drawn trim DAC.
