@@ -158,7 +158,10 @@ ending SIGNOFF PASS. The driver's spec check took 410 s of it and its three faul
 slave's and the trim DAC's configurations took 18 s and 19 s, DRC, LVS, extraction, their rows and
 the trim DAC's fault together. The budget is 30 minutes and 6,000 s.
 
-With the master alone drawn the same run took 7 minutes 6 s and 2,509 s. Most of the 690 s more is
+The same run on the final commit of that work, whose layouts are unchanged polygon for polygon,
+took 8 minutes 9 s and 2,869 s, every configuration again SIGNOFF PASS, so two runs of one circuit
+on this machine differ by about 10 %. With the master alone drawn the same run took 7 minutes 6 s
+and 2,509 s. Most of the 690 s more is
 the driver's own benches, whose circuit is larger, as in the system runs above.
 
 On 2 cores the run would take about 28 minutes. It kept 6.0 cores busy on average, so of its 530 s

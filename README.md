@@ -97,7 +97,8 @@ The whole CI run (`.ci/run`) on a clean clone with an empty HOME, under `/usr/bi
 8 minutes 50 s of wall time and 3,199 s of CPU (3,142 s user, 57 s system) on one 8-core machine,
 against 30 minutes and 6,000 s. On 2 cores the same work would take about 28 minutes: the run kept
 on average 6.0 cores busy, so about 380 s of its wall time ran 8 at a time and about 150 s on one
-core. The system bench's 36 runs took at most 78.7 s of one core each, 8 at a time, against 90 s
+core. The same run on the final commit took 8 minutes 9 s and 2,869 s, every configuration again
+SIGNOFF PASS. The system bench's 36 runs took at most 78.7 s of one core each, 8 at a time, against 90 s
 (`make profile`, `doc/system_profile.txt`); the costs and what changed are in
 `doc/simulation_cost.rst`.
 The same benches at the crossings the ranges allow (fast and hot at 3.0 V, and the passives
