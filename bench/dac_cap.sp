@@ -11,9 +11,7 @@ VCAL CAL_H 0 0
 VCALB CALB_H 0 {vdd}
 
 * bits at AVDD levels
-.param bit5={floor(code/32)-2*floor(code/64)} bit4={floor(code/16)-2*floor(code/32)}
-.param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
-.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+.include bench/trim_code.inc
 VT5 T5 0 {bit5*vdd}
 VT4 T4 0 {bit4*vdd}
 VT3 T3 0 {bit3*vdd}

@@ -13,9 +13,7 @@ RSIGN SIGN VINN 50
 VLCAL LCAL 0 {cal*dvdd}
 VLDRV LDRV 0 {(1-cal)*dvdd}
 VLLO LLO 0 0
-.param bit5={floor(code/32)-2*floor(code/64)} bit4={floor(code/16)-2*floor(code/32)}
-.param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
-.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+.include bench/trim_code.inc
 VLT5 LT5 0 {bit5*dvdd}
 VLT4 LT4 0 {bit4*dvdd}
 VLT3 LT3 0 {bit3*dvdd}

@@ -58,6 +58,14 @@ def read_text(path):
         raise DatasheetError(f"cannot read {path}: {error}") from error
 
 
+def load_config(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+
+
 def read_rows(config):
     """Every row of the configuration and its included limits, by name."""
     rows, seen = {}, set()
@@ -66,11 +74,7 @@ def read_rows(config):
         if path in seen:
             return
         seen.add(path)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"cannot read {path}: {error}") from error
+        data = load_config(path)
         if "include" in data:
             for included in [data["include"]] if isinstance(data["include"], str) else data["include"]:
                 load(included)
@@ -78,14 +82,6 @@ def read_rows(config):
             rows[row["name"]] = row
     load(config)
     return rows
-
-
-def load_config(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from error
 
 
 def words(items):
@@ -298,7 +294,6 @@ def main(argv):
     out, driver_run, cell_runs = argv[1], argv[2], argv[3:]
     runs = [(CONFIG, driver_run)] + [(f"signoff/{os.path.basename(os.path.normpath(run))}.toml", run) for run in cell_runs]
     try:
-        rows = read_rows(CONFIG)
         all_rows, tables, views = {}, {}, {}
         for config, run in runs:
             tables[config] = read_table(os.path.join(run, "spec", "table.md"))
@@ -321,7 +316,7 @@ def main(argv):
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
 
-    samples = rows["dc_current"]["samples"]
+    samples = all_rows["dc_current"]["samples"]
     mc_text = records["mc"]
     if "Failed runs:" not in mc_text or "\n\n" not in mc_text:
         print("datasheet.py: doc/mc.txt has no summary", file=sys.stderr)
