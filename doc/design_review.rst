@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Findings DR1 to DR10
 come from that review. Findings R1 and R2 come from a second reading of the plan and the
-specification, in which nothing was simulated, and R3 from the review of the drawn core's plan. Each row gives the failing case, its severity, the
-fix (or the reason for none), the test or run that covers it and its state. Figures in this first
-table are from the schematic unless a row names the extracted master.
+specification, in which nothing was simulated, R3 from the review of the drawn core's plan, and R4
+from runs of the power-on monitor and the driver with the supplies raised in either order. Each row
+gives the failing case, its severity, the fix (or the reason for none), the test or run that covers
+it and its state. Figures in this first table are from the schematic unless a row names the
+extracted master.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +127,12 @@ table are from the schematic unless a row names the extracted master.
        cycles, 0.029 uA, 500.28 uA peak-to-peak. Row logic_bench checks done on edge 56, drive
        on edge 56 before cal opens on edge 57, and the reset values 1 ns after en or READY falls
        (0 failures). The powerup bench at tt: 0.014 uA. Met.
+   * - R4
+     - READY watches DVDD only. With en high while AVDD rises, the search runs below the supply
+       range and ends on a wrong code.
+     - low
+     - Port tables and Operation: raise en once both supplies are in range.
+     - Documents; no bench.
 
 Review of the first cut
 -----------------------

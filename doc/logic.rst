@@ -15,6 +15,10 @@ While en or READY is low, the reset holds the logic in power-down. The reset is 
 and released through two flops of the clock. The edges below are counted from the rise of en and
 READY together, so with en rising half a cycle before a clock edge, done rises 55.5 cycles after en.
 
+Raise en only once AVDD and DVDD are both within their ranges. With en already high while AVDD
+rises, the search runs below the supply range and fails. It ends on a wrong code, which leaves
+several microamps of DC current in the electrodes until en falls and rises again.
+
 .. list-table::
    :header-rows: 1
 

@@ -351,6 +351,7 @@ The calibration logic `cal_sar` also takes the 1 MHz clock CLK and the enable EN
 | Drive frequency | 10 kHz to 500 kHz |
 | IBIAS | 10 uA into the chip |
 | CLK | 1 MHz |
+| EN | raised once AVDD and DVDD are within their ranges |
 
 Sign-off runs four corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C and at 3.0 V and 105 C (with
 the passives at their worst case), and ff at 3.6 V and -40 C (passives at their best case). Rows

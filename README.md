@@ -138,7 +138,7 @@ master). Their sum, 1.55 mA, is within 2 % of the system bench's 1.58 mA.
 | ELP, ELN | inout | AVDD | Electrodes, 100 ohm to 1 kohm between them |
 | TRIM[5:0], CAL, DRIVE, PD | input | DVDD | From `cal_sar` |
 | COMP | output | DVDD | High when DC current flows from ELP to ELN through the dummy |
-| READY | output | DVDD | High once both supplies are valid; the logic is held in reset while it is low |
+| READY | output | DVDD | High once DVDD passes about 0.8 V. AVDD is not watched. The logic is held in reset while it is low |
 
 ## Operation
 
@@ -149,7 +149,10 @@ the first edge across the flops. On the third edge after en it clears PD and swi
 waits 16 cycles for bias and loops to settle, then tries bits 5 down to 0, six cycles a bit. COMP is
 sampled by the first synchronizer flop four cycles after each trial code, and the decision and the
 next trial share one edge. The electrodes are switched in on edge 56 with done, and the dummy is
-switched out one edge later. The code is held until en falls.
+switched out one edge later. The code is held until en falls. Raise en only once AVDD and DVDD are
+both within their ranges. With en already high while AVDD rises, the search runs below the supply
+range and fails. It ends on a wrong code, which leaves several microamps of DC current in the
+electrodes until en falls and rises again.
 
 ## Build and test
 

@@ -20,7 +20,7 @@ dummy load. The drawn cells are the master, the slave and the trim DAC.
 | ELP, ELN | inout | AVDD | Electrodes, 100 ohm to 1 kohm between them |
 | TRIM[5:0], CAL, DRIVE, PD | input | DVDD | From `cal_sar` |
 | COMP | output | DVDD | High when DC current flows from ELP to ELN through the dummy |
-| READY | output | DVDD | High once both supplies are valid; the logic is held in reset while it is low |
+| READY | output | DVDD | High once DVDD passes about 0.8 V. AVDD is not watched. The logic is held in reset while it is low |
 
 The calibration logic `cal_sar` also takes the 1 MHz clock CLK and the enable EN on DVDD.
 
@@ -35,6 +35,7 @@ The calibration logic `cal_sar` also takes the 1 MHz clock CLK and the enable EN
 | Drive frequency | 10 kHz to 500 kHz |
 | IBIAS | 10 uA into the chip |
 | CLK | 1 MHz |
+| EN | raised once AVDD and DVDD are within their ranges |
 
 Sign-off runs four corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C and at 3.0 V and 105 C (with
 the passives at their worst case), and ff at 3.6 V and -40 C (passives at their best case). Rows
