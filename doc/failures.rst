@@ -537,3 +537,15 @@ neighbours switch on the same clock edge, and IBN between CAL and CALB, left 127
 Fix: ``layout/trim_dac.py`` puts a VSS shield track between every two gate tracks of the sink and
 steering rows. The same stress run then gave 47.4 mV at most (on the master's NC, as before), no
 trim line or DAC node beyond 24.5 mV, and 3.621 V and 3.647 V as the largest \|VGS\| and \|VDS\|.
+
+Master's folding sinks too far from a substrate tie
+---------------------------------------------------
+
+The master drew XNFX and XNFY as one PCell of eight fingers and two dummies, 44 um wide, with a
+ptap column at each end and the nearest ptap strip 36 um above. Measured on the GDS, the middle
+of its N+ active lay 22.9 um from a substrate tie, beyond the 20 um of LU.b. The kit's deck passed
+it, because it flags a region of N+ active only when all of it lies beyond 20 um.
+
+Fix: ``layout/master.py`` draws the sinks as two PCells, AABB and BBAA, each with a ptap column at
+both sides, so the pattern stays common-centroid and no part of the N+ active lies more than
+11.9 um from a tie. LVS merges them back into the schematic's two devices.

@@ -40,8 +40,9 @@ share one centre line and the sinks, loads and cascodes of the folding branches 
      - Arrangement
    * - sinks
      - XNFX, XNFY, XNO
-     - Folding sinks interdigitated (AABBBBAA) with a dummy finger on VSS at each end. XNO in four
-       fingers on the output line.
+     - Folding sinks in two PCells side by side, AABB and BBAA, with a dummy finger on VSS at each
+       outer end and a ptap column at each side of each PCell. XNO in four fingers on the output
+       line.
    * - cascodes
      - XNCX, XNCY, XNOC, bias and power-down NMOS
      - Folding cascodes beside each other on the folding line, XNOC on the output line, the small
@@ -69,8 +70,14 @@ by the source track of the pair row, which takes their sources, ntaps and dummy 
 finger is tied to its block's bulk net and drops out in LVS.
 
 A ptap strip on VSS runs over every row, and the pair row is closed into a ring by ptap
-columns at both of its ends. A Metal3 column on the left joins each net that has tracks in more than
-one row, and AVDD and VSS have 2 um columns there.
+columns at both of its ends. An NMOS block with fingers over 10 um wide has ptap columns beside
+it. No part of the N+ active outside the n-wells lies more than 11.9 um from a ptap, within the
+20 um of the kit's rule LU.b. The kit's deck flags a region of N+ active only when all of it lies
+beyond 20 um, so it does not check that every part is within reach. The 11.9 um was measured on
+the GDS by growing the ptap regions in KLayout, and no check in CI measures it.
+
+A Metal3 column on the left joins each net that has tracks in more than one row, and AVDD and VSS
+have 2 um columns there.
 
 The output current path stays on the right. The OUTP track of the loads row runs out to a 2 um
 Metal3 column and on to Rs, which stands upright beside it with its upper end on that track. The
