@@ -51,6 +51,12 @@ RL ELA ELN {rload}
 XRDUM RD1 0 0 rhigh w=1u l=13.4u
 VRDUM RD1 0 1
 
+* The logic hands over from calibration to drive at the clock edge 67.5026 us, and its outputs
+* change 0.5 ns later. The corners of this idle source at 67.49 and 67.5 us bring ngspice to that
+* edge in steps of nanoseconds, not of up to 50 ns, ahead of the bridges' 200 ps edges.
+VHOV HOV 0 pwl(0 0 67.49u 0 67.5u 1m)
+RHOV HOV 0 1k
+
 * abstol and vntol are ngspice's defaults. At 0.1 nA and 10 uV the ramp and the power-on
 * monitor's slow release were accepted inexactly at ff_cold, and no step from there converged.
 * pivtol below the default lets the first factorisation, made with every supply at zero and every
@@ -67,8 +73,9 @@ set wr_vecnames
 * side keeps the default of the other decks.
 set xtrtol=7
 * 50 ns steps at most. With 100 ns, runs at ff_cold stopped with a time step too small at the
-* power-on monitor's release, and others at the handover on edge 57, where the logic's first event
-* after a long step meets the 200 ps edge of its output bridge. 36 runs with 50 ns did not stop.
+* power-on monitor's release, and others at the handover, where the logic's first event after a
+* long step meets the 200 ps edge of its output bridge. With 50 ns, 2 of 36 runs still stopped at
+* the handover until the source VHOV above shortened the steps before it.
 tran 20n 100u 0 50n
 let iload = i(vil)
 let idd = -i(vavdd)

@@ -549,3 +549,21 @@ it, because it flags a region of N+ active only when all of it lies beyond 20 um
 Fix: ``layout/master.py`` draws the sinks as two PCells, AABB and BBAA, each with a ptap column at
 both sides, so the pattern stays common-centroid and no part of the N+ active lies more than
 11.9 um from a tie. LVS merges them back into the schematic's two devices.
+
+System bench stopped at the handover after the sinks were split
+---------------------------------------------------------------
+
+With the master's sinks drawn as two PCells (previous entry), 2 of the 36 sign-off runs of the
+system bench, tt sample 4 and ff_cold sample 8, stopped with a time step too small at 67.5031 us.
+That is the logic's first output event after the handover edge, where runs with 100 ns and 200 ns
+step limits had stopped before (System bench over its CPU budget). ngspice came to the event in
+steps of about 30 ns and 10 ns, and the logic reported that it had been stepped to 67.5026 us while
+the analog side stood at 67.4665 us. Each run stopped the same way when run again.
+
+Fix: an idle PWL source in the system bench has corners at 67.49 and 67.5 us, so ngspice reaches
+the edge in steps of 4 ns and less. All 36 runs then went through (``signoff sim
+signoff/excitationdriver.toml system --corner tt,ss_cold,ss_hot,ff_cold --samples 8``). Against
+the 34 runs that had ended before, idc_ua moved by 0.1 nA at most, idc_dummy_ua by 3.5 nA and
+q_connect_pc by 0.012 pC. Two other changes also let both stopped runs through, and were not
+taken: 1 ns edges on the output bridges, which once let only two of three such runs through, and
+a 25 ns step limit, which adds time points to the whole run.
