@@ -127,7 +127,7 @@ the slave and the trim DAC are their merged extractions.
    * - LVS
      - 58 devices and 11 ports match
    * - Extraction
-     - 2285 fF of wiring capacitance (capacitance only)
+     - 2286 fF of wiring capacitance (capacitance only)
    * - master_phase
      - 2.21 deg at tt, 2.17 deg at ss_cold, 2.78 deg at ss_hot, 1.78 deg at ff_cold, into
        1 kohm

@@ -48,7 +48,7 @@ cell of the bench is drawn. The decks it simulates hold the three extracted cell
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.39 uA | ss_cold, sample 4 | system |
+| DC load current after calibration, 8 mismatch samples | at most 1.5 uA | 0.38 uA | ff_cold, sample 7 | system |
 | Calibration cycles, enable to done | at most 80 | 55.5 | every corner | system |
 | Load current peak-to-peak, typical | 490 to 510 uA | 500.4 uA | tt | system |
 | Load current peak-to-peak | 440 to 570 uA | 449.3 uA and 559.3 uA | ss_hot and ff_cold | system |
@@ -71,7 +71,7 @@ cell of the bench is drawn. The decks it simulates hold the three extracted cell
 | Routing violations, worst setup and hold slack of the logic | 0, at least 0 ns, at least 0 ns | 0, 799.06 ns, 0.12 ns | slow and fast | flow |
 | Output impedance at 500 kHz (stretch) | at least 200 kohm | 453 kohm | ff_cold | zout |
 | Load common mode at 100 kHz (stretch) | at most 10 mV | 9.91 mV | ss_cold | thd |
-| DC load current before calibration (printed), largest of the 32 samples | none | 7.17 uA | ff_cold, sample 5 | system |
+| DC load current before calibration (printed), largest of the 32 samples | none | 5.54 uA | ff_cold, sample 3 | system |
 
 The calibration logic routes through the stock OpenROAD flow with 0 violations, 799.06 ns of setup
 slack and 0.12 ns of hold slack, the worst over its slow and fast corners with a 5 % derate
@@ -88,7 +88,7 @@ transistors, which the own row model_phase holds to 0.3 deg. The model's output 
 10 kHz is within -2.7 % to +4.9 % of the transistors'. These figures are from the model bench of
 the same CI run, with the three drawn cells extracted.
 
-The trim codes of the 32 mismatch samples span 21 to 40, inside the 0 to 63 range. The longer
+The trim codes of the 32 mismatch samples span 24 to 40, inside the 0 to 63 range. The longer
 records of `make mc` (64 samples at tt and at ss_cold, `doc/mc.txt`) give trim codes 20 to 55 and
 at most 0.44 uA in drive, and `make cal` puts the calibration yield at 99.98 % (tt) and 99.99 %
 (ss_cold) over 10,000 draws each (`doc/cal_yield.txt`). The datasheet is `doc/datasheet.md`.
@@ -97,10 +97,10 @@ The whole CI run (`.ci/run`) on a clean clone with an empty HOME, under `/usr/bi
 8 minutes 50 s of wall time and 3,199 s of CPU (3,142 s user, 57 s system) on one 8-core machine,
 against 30 minutes and 6,000 s. On 2 cores the same work would take about 28 minutes: the run kept
 on average 6.0 cores busy, so about 380 s of its wall time ran 8 at a time and about 150 s on one
-core. The same run on the final commit took 8 minutes 9 s and 2,869 s, every configuration again
-SIGNOFF PASS. The system bench's 36 runs took at most 78.7 s of one core each, 8 at a time, against 90 s
-(`make profile`, `doc/system_profile.txt`); the costs and what changed are in
-`doc/simulation_cost.rst`.
+core. The same run on the commit before this datasheet's took 7 minutes 41 s and 2,734 s (2,682 s
+user, 52 s system), every configuration again SIGNOFF PASS. The system bench's 36 runs took at
+most 78.7 s of one core each, 8 at a time, against 90 s (`make profile`, `doc/system_profile.txt`);
+the costs and what changed are in `doc/simulation_cost.rst`.
 The same benches at the crossings the ranges allow (fast and hot at 3.0 V, and the passives
 against the transistors) are in `doc/crossings.rst`, run once outside CI with `runs/review.toml`.
 The review of the first cut and its repairs are in `doc/design_review.rst`.

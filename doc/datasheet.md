@@ -51,7 +51,7 @@ is a schematic.
 
 | Parameter | Limit | Worst | Where | View | Bench | State |
 |---|---|---|---|---|---|---|
-| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.386 uA | ss_cold sample 4 | extracted master, slave and trim DAC, other cells as schematics | system | met |
+| DC load current after calibration, magnitude, with mismatch | at most 1.5 uA | 0.383 uA | ff_cold sample 7 | extracted master, slave and trim DAC, other cells as schematics | system | met |
 | Clock cycles from enable to calibration done, sine at zero | at most 80 cycles | 55.5 cycles | tt | extracted master, slave and trim DAC, other cells as schematics | system | met |
 | Load-current amplitude deviation from its 10 kHz value, 10 kHz to 500 kHz | at most 1 % | 0.0448 % | ss_hot rload=100 | extracted master, slave and trim DAC, other cells as schematics | ac | met |
 | Phase delay from input to load current at 500 kHz into 1 kohm | at most 4 deg | 2.78 deg | ss_hot rload=1000 | extracted master, slave and trim DAC, other cells as schematics | ac | met |
@@ -70,7 +70,7 @@ is a schematic.
 | Worst hold slack of the calibration logic, slow and fast corners | at least 0 ns | 0.120 ns | the flow's slow and fast corners | routed logic | flow | met |
 | Output impedance at 500 kHz | at least 200 kohm | 453 kohm | ff_cold | extracted master, slave and trim DAC, other cells as schematics | zout | met (stretch) |
 | Load common mode, peak, at 100 kHz | at most 10 mV | 9.91 mV | ss_cold | extracted master, slave and trim DAC, other cells as schematics | thd | met (stretch) |
-| DC load current before calibration, magnitude, with mismatch | none | 7.17 uA | largest | extracted master, slave and trim DAC, other cells as schematics | system | printed (stretch) |
+| DC load current before calibration, magnitude, with mismatch | none | 5.54 uA | largest | extracted master, slave and trim DAC, other cells as schematics | system | printed (stretch) |
 | Peak electrode current from AVDD up with DVDD absent until DVDD is up with enable high, logic waking in its worst state | at most 1 uA | 0.0159 uA | ff_cold | extracted master, slave and trim DAC, other cells as schematics | powerup | met |
 | Smallest vds above vdsat of the output stage and mirror loads, 500 uA peak-to-peak at 100 kHz | at least 50 mV | 119 mV | ff_cold rload=1000 | extracted master, slave and trim DAC, other cells as schematics | thd | met |
 | Smallest margin of the catch device's gate below its threshold, 500 uA peak-to-peak at 100 kHz | at least 100 mV | 389 mV | ss_cold rload=1000 | extracted master, slave and trim DAC, other cells as schematics | thd | met |
