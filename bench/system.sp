@@ -53,7 +53,8 @@ VRDUM RD1 0 1
 
 * The logic hands over from calibration to drive at the clock edge 67.5026 us, and its outputs
 * change 0.5 ns later. The corners of this idle source at 67.49 and 67.5 us bring ngspice to that
-* edge in steps of nanoseconds, not of up to 50 ns, ahead of the bridges' 200 ps edges.
+* edge in steps of nanoseconds, not of up to 50 ns, ahead of the bridges' 200 ps edges. The edge
+* is en's rise at 12 us plus the 55.5 cycles to done, so these corners move with VEN.
 VHOV HOV 0 pwl(0 0 67.49u 0 67.5u 1m)
 RHOV HOV 0 1k
 

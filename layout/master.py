@@ -9,9 +9,9 @@ from primitives import (COLUMN_PITCH, COLUMN_W, M1, M2, RAIL_W, V1, RowCell, rec
 # Rows from the VSS rail up. A group of blocks is centred on a line of LINES, and a
 # block is one PCell: its pattern names each finger's device by letter, in order of
 # first use, and dummy fingers on the bulk net go at the ends named. Devices listed
-# under "fill" take the free space of the row, left to right. A wide NMOS block is split
-# in two, so that the ptap column between the halves keeps its middle within 20 um of a
-# substrate tie.
+# under "fill" take the free space of the row, left to right. The folding sinks are two
+# blocks, so that the ptap columns between the halves keep every part of their active
+# area within 20 um of a substrate tie.
 LINES = {"in": 40.0, "sense": 90.0, "catch": 112.0, "mid": 62.0, "out": 150.0, "bias": 155.0}
 
 ROWS = [
